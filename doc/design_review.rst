@@ -1,0 +1,159 @@
+=============================
+maepix Design Review Findings
+=============================
+
+1. Scope
+========
+
+The plan of the cluster was read against the specification before any
+design work, first in three independent readings (ordinary operation, limits
+and mode changes, budgets), then in a second reading of the revised plan and
+a single reading of those revisions. Each finding was checked by
+recomputation before the plan was changed. No limit was eased. A later set of
+four cases, found by reading the plan and the specification without
+simulation, matched findings R14 to R17 and is entered there.
+
+2. Findings
+===========
+
+The table below gives each failing case, its severity, the fix and the bench
+or run that covers it. A run listed as not run yet is open in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The noise budget broke its own formula: at tt with Ib1 = 80 nA and
+       VR = 0.35 V each input-side source gives 6.15 pArms, and the OTA
+       flicker corner gave 5.1 pArms through 10 pF, 10.6 pArms in total.
+     - serious
+     - VR of at least 0.45 V on both input-side sources, OTA flicker at most
+       0.6 uV/rtHz at 100 Hz, total budget 9.0 pArms.
+     - chain bench (noise, noise_typical) at every corner
+   * - R2
+     - At slow_cold three idle channels at full scale push 3.6 uA into
+       vpark, more than a class-A buffer of about 2.6 uA can take, so the
+       idle cascodes leave saturation.
+     - serious
+     - Class-AB park buffer with 4.5 uA of drive at slow_cold.
+     - scan bench phases with every idle channel at +10 nA and at -10 nA;
+       stability bench (park)
+   * - R3
+     - At slow_cold and VWE = 1.4 V the mirror input node left Mf 0.10 V of
+       the 0.15 V it needs.
+     - serious
+     - Low-voltage cascode A and B mirrors.
+     - dc bench at VWE = 1.1 V and 1.4 V at every corner (row
+       we_deviation_vwe_range); the other crossings are not run yet
+   * - R4
+     - Clock bursts only around channel changes never passed st through its
+       synchroniser, so the self-test read 0 mV.
+     - serious
+     - Bursts of at least 70 clocks after reset release and each channel
+       change, at least 4 clocks at each st edge, ramp only after inj is high.
+     - selftest bench, which fails when inj is not high at the ramp start
+   * - R5
+     - With en low the TIA shows only its own offset, not a channel's
+       baseline, which is 3 to 5 % of full scale at nominal matching.
+     - serious
+     - Each baseline is the channel's own reading through the mux at zero
+       input, and the scan error is defined on it.
+     - scan bench, phase 0
+   * - R6
+     - The start-up rows could pass with the shared segment dead, because the
+       rest of the cluster still draws more than 5 uA.
+     - serious
+     - Row startup_hold (WE within 15 mV of VWE 2 ms after each ramp), ramps
+       of 10 us and 10 ms in both supply orders.
+     - startup bench; planted fault that cuts the start-up branch
+   * - R7
+     - The bandwidth budget counted only the TIA pole, while the degenerated
+       mirror gate nodes add poles near 33 and 66 kHz at slow_cold.
+     - minor
+     - Gate-node poles above 60 kHz, whole cascade at least 15 kHz at
+       slow_cold.
+     - chain bench (bandwidth) at every corner
+   * - R8
+     - Eight level shifters cannot drive sixteen controls, and a LevelUp and
+       LevelUpInv pair can disagree at power-up and tie sum to vpark.
+     - minor
+     - One LevelUp per control with a 3.3 V inverter for the complement, and
+       a stated power-up order.
+     - startup bench with VDDD after VDD; the crossing at VDDD 1.08 V against
+       VDD 3.6 V is not run yet
+   * - R9
+     - The crossing list missed ff at 70 C and 3.0 V, and ff MOS with wcs
+       passives.
+     - minor
+     - Both added to the crossing list.
+     - crossing runs, not run yet
+   * - R10
+     - Synchronising the sel bits apart can show 11 or 00 for one clock.
+     - minor
+     - A code connects only after two stable clocks, and any change restarts
+       break before make.
+     - chsel tests in Icarus (tests/test_chsel.py)
+   * - R11
+     - The gain-stage loop spans a 12:1 range of gm.
+     - minor
+     - Compensated at the lowest current (Iin = -10 nA), every loop stepped
+       at its lowest-gm point.
+     - stability bench
+   * - R12
+     - An nMOS lead resistor cannot be turned on at the Mf gate level.
+     - minor
+     - Rz in rhigh, which also tracks gm_f through the bias.
+     - stability bench (pixel)
+   * - R13
+     - Mismatch rows at every corner were asked for.
+     - not taken
+     - Sampled rows run at the typical corner. The systematic offset at
+       fast_hot is budgeted and given in the datasheet.
+     - mismatch bench at tt
+   * - R14
+     - ready stayed high for the old channel for two to four clocks after a
+       change of sel, and for as long as the clock is stopped.
+     - serious
+     - ready is the registered flag gated by a comparison of the en and sel
+       pins with the connected state, so it falls within gate delays.
+     - chsel tests with the clock stopped after a change; scan bench, which
+       fails when ready is high 0.2 us after a change or low over a reading
+   * - R15
+     - The gain stage was budgeted at the pixel's nearly constant current,
+       while Mf2 carries 237 nA at slow_cold with Iin = +10 nA.
+     - serious
+     - Gain stage budgeted on its own with VR2 at most 0.25 V at Ib2.
+     - dc bench at VWE = 1.1 V and 1.4 V over +/-10 nA at every corner (row
+       we_deviation_vwe_range)
+   * - R16
+     - out had no stated load, and the TIA could not drive a pad and an
+       outside input of about 50 pF.
+     - serious
+     - out drives up to 50 pF and 1 Mohm to vss, every bench with the TIA
+       carries that load, and the TIA has a class-AB output.
+     - chain, scan, selftest, stability and startup benches
+   * - R17
+     - ready counted clocks at any frequency, so at 10 MHz the reading is
+       taken before the TIA settles.
+     - serious
+     - clk runs at up to 1 MHz, stated in the operating conditions.
+     - scan bench at 1 MHz with opposite full scale on successive channels
+   * - R18
+     - The headroom walk left out the body effect of the pMOS mirror devices,
+       leaving Mf 15 mV at VWE = 1.4 V.
+     - serious
+     - Mirror devices in an n-well tied to their own source node.
+     - dc bench at VWE = 1.4 V (row we_deviation_vwe_range)
+   * - R19
+     - A burst of 70 clocks after a change left no margin for the 71 to 72
+       clocks that ready needs.
+     - minor
+     - Bursts of at least 80 clocks (the benches use 100).
+     - selftest and scan benches, which wait for ready

@@ -1,0 +1,297 @@
+# ---------------------------------------------------------------------------
+# test_measure.py  known answers for the bench measurements
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from maepix import measure as m
+from maepix import post
+from maepix import schedule as s
+from maepix import segments
+
+
+# ---------------------------------------------------------------------------
+# wrdata reading
+# ---------------------------------------------------------------------------
+
+def test_read_wrdata_pairs(tmp_path):
+    path = tmp_path / "a.dat"
+    path.write_text(" 0 1 0 2\n 1 3 1 4\n")
+    columns = m.read_wrdata(path, ["x", "y"])
+    assert list(columns["scale"]) == [0, 1]
+    assert list(columns["x"]) == [1, 3]
+    assert list(columns["y"]) == [2, 4]
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(tmp_path / "none.dat", ["x"])
+
+
+@pytest.mark.parametrize("text", ["", "0 1 2\n", "0 a\n", "0 nan\n"])
+def test_read_wrdata_garbled(tmp_path, text):
+    path = tmp_path / "b.dat"
+    path.write_text(text)
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(path, ["x"])
+
+
+# ---------------------------------------------------------------------------
+# Linearity
+# ---------------------------------------------------------------------------
+
+def test_inl_of_a_line_is_zero():
+    current = np.linspace(-10e-9, 10e-9, 41)
+    assert m.inl_percent(current, 1.65 - 68e6 * current, 10e-9) < 1e-9
+
+
+def test_inl_known_bow():
+    # A parabola x^2 fitted by a line over [-1, 1] leaves its largest
+    # residual at the ends: 1 - 1/3 for the continuous case.
+    current = np.linspace(-10e-9, 10e-9, 2001)
+    bow = 0.01 * 10e-9 * (current / 10e-9) ** 2
+    output = -68e6 * (current + bow)
+    inl = m.inl_percent(current, output, 10e-9)
+    assert inl == pytest.approx(100 * 0.01 * (2 / 3), rel=0.02)
+
+
+def test_inl_rejects_short_input():
+    with pytest.raises(m.MeasureError):
+        m.inl_percent([0, 1], [0, 1], 1)
+
+
+# ---------------------------------------------------------------------------
+# Step response
+# ---------------------------------------------------------------------------
+
+def second_order(zeta, step=1.0, initial=0.0, step_time=1e-4, natural=2 * math.pi * 20e3):
+    time = np.linspace(0, 6e-4, 6001)
+    tau = np.clip(time - step_time, 0, None)
+    damped = natural * math.sqrt(1 - zeta ** 2)
+    phase = math.acos(zeta)
+    response = 1 - np.exp(-zeta * natural * tau) * np.sin(damped * tau + phase) / math.sqrt(1 - zeta ** 2)
+    return time, initial + step * response
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.5, 0.7])
+def test_overshoot_second_order(zeta):
+    time, value = second_order(zeta)
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert m.overshoot_percent(time, value, 1e-4) == pytest.approx(expected, rel=0.02)
+
+
+def test_overshoot_negative_step_and_offset():
+    time, value = second_order(0.5, step=-2e-3, initial=1.65)
+    expected = 100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75))
+    assert m.overshoot_percent(time, value, 1e-4) == pytest.approx(expected, rel=0.02)
+
+
+def test_overshoot_first_order_is_zero():
+    time = np.linspace(0, 1e-3, 1001)
+    value = np.where(time < 1e-4, 0.0, 1 - np.exp(-(time - 1e-4) / 1e-5))
+    assert m.overshoot_percent(time, value, 1e-4) < 0.01
+
+
+def test_overshoot_needs_a_step():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(m.MeasureError):
+        m.overshoot_percent(time, np.ones_like(time), 1e-4)
+    with pytest.raises(m.MeasureError):
+        m.overshoot_percent(time, time, 2e-3)
+
+
+def test_settle_time_exponential():
+    time = np.linspace(0, 1e-3, 100001)
+    value = 20e-6 * (1 + np.exp(-time / 50e-6))
+    # 2 % of 20 uA is reached when exp(-t/tau) = 0.02
+    assert m.settle_time(time, value, 0.0, 0.02) == pytest.approx(50e-6 * math.log(50), rel=0.01)
+
+
+def test_settle_time_rejects_unsettled():
+    time = np.linspace(0, 1e-3, 101)
+    value = np.where(time < 0.99e-3, 1.0, 2.0)
+    with pytest.raises(m.MeasureError):
+        m.settle_time(time, value, 0.0, 0.02)
+
+
+def test_crossing_sense():
+    time = np.linspace(0, 4, 401)
+    value = np.sin(2 * math.pi * time / 4)
+    assert m.crossing_time(time, value, 0.5, rising=True) == pytest.approx(1 / 3, abs=0.01)
+    assert m.crossing_time(time, value, 0.5, rising=False) == pytest.approx(5 / 3, abs=0.01)
+    with pytest.raises(m.MeasureError):
+        m.crossing_time(time, value, 2.0)
+
+
+def test_window_mean():
+    time = np.linspace(0, 1, 11)
+    assert m.window_mean(time, 2 * time, 0.2, 0.6) == pytest.approx(0.8)
+    with pytest.raises(m.MeasureError):
+        m.window_mean(time, time, 0.5, 1.5)
+
+
+# ---------------------------------------------------------------------------
+# Readout through the mux
+# ---------------------------------------------------------------------------
+
+def test_transimpedance_sign():
+    assert m.transimpedance(0.97, 2.33, 10e-9, -10e-9) == pytest.approx(-68e6)
+    with pytest.raises(m.MeasureError):
+        m.transimpedance(1, 2, 1e-9, 1e-9)
+
+
+def test_reading_error_uses_own_baseline():
+    gain = -68e6
+    baseline = 1.66
+    reading = baseline + gain * 10e-9
+    assert m.reading_error_percent(reading, baseline, 10e-9, gain, 10e-9) == pytest.approx(0, abs=1e-9)
+    # A reading on the wrong baseline by 1 nA of input is a 10 % error.
+    assert m.reading_error_percent(reading + gain * 1e-9, baseline, 10e-9, gain, 10e-9) == pytest.approx(10)
+    # The opposite sign of input is a 200 % error.
+    assert m.reading_error_percent(reading, baseline, -10e-9, gain, 10e-9) == pytest.approx(200)
+
+
+def test_worst_both_orders():
+    assert m.worst([1.0, 3.0]) == 3.0
+    assert m.worst([3.0, 1.0]) == 3.0
+    with pytest.raises(m.MeasureError):
+        m.worst([])
+    with pytest.raises(m.MeasureError):
+        m.worst([1.0, float("nan")])
+
+
+def ideal_segments(gain=-68e6, baselines=(1.65, 1.66, 1.64, 1.67), error=None):
+    segments = []
+    for segment in range(4):
+        readings = {}
+        for label, _, _, current in s.scan_readings(segment):
+            readings[label] = baselines[segment] + gain * current
+        segments.append(readings)
+    if error:
+        segment, label, amps = error
+        segments[segment][label] += gain * amps
+    return segments
+
+
+def test_scan_error_ideal_and_planted():
+    error, gain = segments.scan_errors(ideal_segments())
+    assert error == pytest.approx(0, abs=1e-9)
+    assert gain == pytest.approx(-68e6)
+    planted, _ = segments.scan_errors(ideal_segments(error=(2, "state3", 0.5e-9)))
+    assert planted == pytest.approx(5.0)
+    other, _ = segments.scan_errors(ideal_segments(error=(1, "first", -0.3e-9)))
+    assert other == pytest.approx(3.0)
+    # a wrong baseline moves every reading of that channel
+    baseline, _ = segments.scan_errors(ideal_segments(error=(3, "state0", 0.2e-9)))
+    assert baseline == pytest.approx(2.0)
+
+
+def scan_columns(segment, ready_stale=False, ready_missing=None):
+    time = np.arange(0, s.scan_stop() + 1e-6, 0.25e-6)
+    out = np.full_like(time, 1.65)
+    ready = np.zeros_like(time)
+    for label, start, stop, current in s.scan_readings(segment):
+        out[(time >= start - 5e-6) & (time <= stop)] = 1.65 - 68e6 * current
+    ready[time >= s.SCAN_CHANGE + 75e-6] = 1.2
+    if ready_missing:
+        label = ready_missing
+        for name, start, stop, _ in s.scan_readings(segment):
+            if name == label:
+                ready[(time >= start) & (time <= stop)] = 0.0
+    if ready_stale:
+        ready[(time >= s.SCAN_CHANGE - 5e-6) & (time < s.SCAN_CHANGE + 3e-6)] = 1.2
+    return {"scale": time, "out": out, "ready": ready}
+
+
+def test_scan_readings_need_ready():
+    readings = segments.scan_segment_readings(scan_columns(1), 1, 1.2)
+    assert readings["first"] == pytest.approx(1.65 - 68e6 * s.scan_sign(1) * 10e-9)
+    assert readings["state0"] == pytest.approx(1.65)
+    with pytest.raises(m.MeasureError):
+        segments.scan_segment_readings(scan_columns(1, ready_missing="state3"), 1, 1.2)
+    with pytest.raises(m.MeasureError):
+        segments.scan_segment_readings(scan_columns(1, ready_stale=True), 1, 1.2)
+
+
+def test_segment_power_sign_and_value():
+    time = np.linspace(0, s.scan_stop(), 101)
+    columns = {"scale": time, "vdd": np.full_like(time, 3.3), "idd": np.full_like(time, -20e-6),
+               "vddd": np.full_like(time, 1.2), "iddd": np.full_like(time, -1e-6)}
+    assert segments.segment_power(columns) == pytest.approx(3.3 * 20e-6 + 1.2e-6)
+
+
+def test_selftest_error():
+    gain = -68e6
+    assert segments.selftest_error(gain * 105e-12, gain) == pytest.approx(0, abs=1e-9)
+    assert segments.selftest_error(gain * 110.25e-12, gain) == pytest.approx(5.0)
+    assert segments.selftest_error(-gain * 105e-12, gain) == pytest.approx(200)
+
+
+def test_selftest_segment_known_pulse():
+    time = np.arange(0, s.selftest_stop(), 0.5e-6)
+    gain = -68e6
+    out = np.full_like(time, 1.65)
+    for start, current in s.selftest_inputs():
+        out[time >= start + 2e-6] = 1.65 + gain * current
+    out[time >= s.SELFTEST_RAMP_START + 20e-6] = 1.65 + gain * 100e-12
+    amplitude, measured = segments.selftest_segment({"scale": time, "out": out})
+    assert measured == pytest.approx(gain, rel=1e-6)
+    assert amplitude == pytest.approx(gain * 100e-12, rel=1e-6)
+
+
+def test_dc_figures_worst_of_both_ends():
+    current = np.linspace(-10e-9, 10e-9, 41)
+
+    def sweep(offset):
+        return {"scale": current, "out": 1.65 - 68e6 * current,
+                "we": 1.2 + offset + 0 * current, "vwe": np.full_like(current, 1.2)}
+
+    first = post.dc_figures(sweep(0.002), sweep(0.004), sweep(-0.009))
+    second = post.dc_figures(sweep(0.002), sweep(-0.009), sweep(0.004))
+    assert first["we_dev_mv"] == pytest.approx(2)
+    assert first["we_dev_range_mv"] == pytest.approx(9)
+    assert second["we_dev_range_mv"] == pytest.approx(9)
+    assert first["inl_pct"] < 1e-9
+
+
+def test_startup_case():
+    time = np.linspace(0, 2.1e-3, 21001)
+    vdd = np.clip(time / 10e-6, 0, 1) * 3.3
+    idd = -(20e-6 * (1 + 3 * np.exp(-time / 40e-6)))
+    we = np.full_like(time, 1.203)
+    columns = {"scale": time, "idd": idd, "vdd": vdd, "vwe": np.full_like(time, 1.2),
+               "we0": we, "we1": we, "we2": we - 0.011, "we3": we}
+    idle, settle, deviation = post.startup_case(columns, 10e-6)
+    assert idle == pytest.approx(20e-6, rel=1e-3)
+    # 3 exp(-t/40u) falls to 2 % at t = 40u ln(150), counted from 9 us
+    assert settle == pytest.approx(40e-6 * math.log(150) - 9e-6, rel=0.01)
+    assert deviation == pytest.approx(0.008, rel=1e-3)
+
+
+def test_post_needs_signoff_dir(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["post", "dc"]) == 1
+    assert post.main(["post", "nothing"]) == 2
+
+
+def test_stability_windows_are_kept_apart():
+    time = np.linspace(0, 1.7e-3, 17001)
+    columns = {"scale": time}
+    expected = {}
+    for index, (loop, (step, end)) in enumerate(post.STABILITY_LOOPS.items()):
+        zeta = 0.3 + 0.1 * index
+        _, value = second_order(zeta, step_time=step)
+        # second_order spans 0.6 ms; rebuild it on this record's time base
+        tau = np.clip(time - step, 0, None)
+        natural = 2 * math.pi * 40e3
+        damped = natural * math.sqrt(1 - zeta ** 2)
+        response = 1 - np.exp(-zeta * natural * tau) * np.sin(damped * tau + math.acos(zeta)) / math.sqrt(1 - zeta ** 2)
+        # a later step of another loop on the same node must not leak in
+        columns[loop] = response + np.where(time > end + 10e-6, 5.0, 0.0)
+        expected[f"{loop}_os_pct"] = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    figures = post.stability_figures(columns)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=0.03)
