@@ -31,6 +31,9 @@ rload out 0 1meg
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
+* KLU is selected because the Sparse solver did not converge on the readout,
+* and no noise analysis runs here.
+.option klu
 .control
 ac lin 1 10k 10k
 let own = abs(v(out))

@@ -28,23 +28,71 @@ def _print(name, value):
 # dc
 # ---------------------------------------------------------------------------
 
-def dc_figures(nominal, low, high):
-    """INL and WE deviation from three DC sweeps, each {scale, out, we, vwe}."""
-    figures = {"inl_pct": m.inl_percent(nominal["scale"], nominal["out"], s.FULL_SCALE)}
-    figures["we_dev_mv"] = 1e3 * float(np.max(np.abs(nominal["we"] - nominal["vwe"])))
-    figures["we_dev_range_mv"] = 1e3 * m.worst(
-        float(np.max(np.abs(sweep["we"] - sweep["vwe"]))) for sweep in (low, high))
-    return figures
+def we_deviation(sweep):
+    return float(np.max(np.abs(sweep["we"] - sweep["vwe"])))
+
+
+def dc_figures(nominal):
+    """INL and WE deviation from the staircase at nominal VWE."""
+    return {"inl_pct": m.inl_percent(nominal["scale"], nominal["out"], s.FULL_SCALE),
+            "we_dev_mv": 1e3 * we_deviation(nominal)}
+
+
+def dc_range_figures(low, high):
+    """Worst WE deviation with VWE at both ends of its range."""
+    return {"we_dev_range_mv": 1e3 * m.worst(we_deviation(sweep) for sweep in (low, high))}
+
+
+def staircase(columns):
+    """{scale: current, out, we, vwe} read at the end of every step of the
+    DC staircase."""
+    time = columns["scale"]
+    if time[-1] < s.dc_stop() * 0.999:
+        raise m.MeasureError("the staircase record ends early")
+    rows = {"scale": [], "out": [], "we": [], "vwe": []}
+    for start, stop, current in s.dc_windows():
+        rows["scale"].append(current)
+        for name in ("out", "we", "vwe"):
+            rows[name].append(m.window_mean(time, columns[name], start, stop))
+    return {name: np.array(values) for name, values in rows.items()}
+
+
+def _staircases(levels):
+    return [staircase(m.read_wrdata(_path(f"dc_{vwe}.dat"), ["out", "we", "vwe"])) for vwe in levels]
 
 
 def dc():
-    names = ["out", "we", "vwe"]
-    sweeps = [m.read_wrdata(_path(f"dc_{case}.dat"), names) for case in ("nominal", "low", "high")]
-    for sweep in sweeps:
-        if sweep["scale"][0] > -9.9e-9 or sweep["scale"][-1] < 9.9e-9:
-            raise m.MeasureError("the sweep does not span +/-10 nA")
-    for name, value in dc_figures(*sweeps).items():
+    for name, value in dc_figures(*_staircases(["1.2"])).items():
         _print(name, value)
+
+
+def dc_range():
+    for name, value in dc_range_figures(*_staircases(["1.1", "1.4"])).items():
+        _print(name, value)
+
+
+# ---------------------------------------------------------------------------
+# mismatch
+# ---------------------------------------------------------------------------
+
+def mismatch_figures(columns):
+    """DC transimpedance (ohm, positive) and input offset current (A) of one
+    sample. The offset is the input current that brings out to vmid."""
+    time = columns["scale"]
+    if time[-1] < s.mismatch_stop() * 0.999:
+        raise m.MeasureError("the mismatch record ends early")
+    readings = {current: (m.window_mean(time, columns["out"], start, stop),
+                          m.window_mean(time, columns["vmid"], start, stop))
+                for start, stop, current in s.mismatch_windows()}
+    gain = m.transimpedance(readings[5e-9][0], readings[-5e-9][0], 5e-9, -5e-9)
+    out, vmid = readings[0.0]
+    return -gain, (out - vmid) / gain
+
+
+def mismatch():
+    transimpedance, offset = mismatch_figures(m.read_wrdata(_path("mismatch.dat"), ["out", "vmid"]))
+    _print("transimpedance_mohm", transimpedance / 1e6)
+    _print("offset_na", offset * 1e9)
 
 
 # ---------------------------------------------------------------------------
@@ -76,49 +124,7 @@ def stability():
         _print(name, value)
 
 
-# ---------------------------------------------------------------------------
-# startup
-# ---------------------------------------------------------------------------
-
-STARTUP_CASES = {
-    "fast_vddd_first": 30e-6,
-    "fast_vdd_first": 30e-6,
-    "slow_vddd_first": 20e-3,
-    "slow_vdd_first": 20e-3,
-}
-STARTUP_HOLD = 2e-3
-
-
-def startup_case(columns, supplies_up):
-    """(idle current A, settling time s, worst |WE - VWE| V) of one ramp."""
-    time = columns["scale"]
-    check = supplies_up + STARTUP_HOLD
-    if time[-1] < check:
-        raise m.MeasureError("the start-up record ends before the check")
-    keep = time <= check
-    time, current = time[keep], -columns["idd"][keep]
-    vdd = columns["vdd"][keep]
-    t90 = m.crossing_time(time, vdd, 0.9 * vdd.max(), rising=True)
-    idle = float(np.interp(check, time, current))
-    settle = m.settle_time(time, current, t90, 0.02)
-    deviation = m.worst(abs(float(np.interp(check, time, columns[f"we{k}"][keep]))
-                            - float(np.interp(check, time, columns["vwe"][keep])))
-                        for k in range(4))
-    return idle, settle, deviation
-
-
-def startup():
-    names = ["idd", "vdd", "vwe", "we0", "we1", "we2", "we3"]
-    results = []
-    for case, up in STARTUP_CASES.items():
-        columns = m.read_wrdata(_path(f"startup_{case}.dat"), names)
-        results.append(startup_case(columns, up))
-    _print("idd_ua", min(result[0] for result in results) * 1e6)
-    _print("settle_us", m.worst(result[1] for result in results) * 1e6)
-    _print("we_dev_mv", m.worst(result[2] for result in results) * 1e3)
-
-
-BENCHES = {"dc": dc, "stability": stability, "startup": startup}
+BENCHES = {"dc": dc, "dc_range": dc_range, "mismatch": mismatch, "stability": stability}
 
 
 def main(argv):

@@ -5,14 +5,13 @@
 readings are taken exactly where the stimulus put them.
 
 Both whole-cluster benches run as four segments, one for each channel, side
-by side. Every segment powers the cluster up from 0 V, releases reset and
-clocks chsel at 1 MHz only in bursts, because the synthesised logic costs
-seconds of CPU per clock as transistors."""
+by side. Every segment starts from the operating point with chsel in reset,
+releases reset and clocks chsel at 1 MHz only in bursts, because the
+synthesised logic costs seconds of CPU per clock as transistors."""
 
 CLOCK_PERIOD = 1e-6
 EDGE = 5e-9
 FULL_SCALE = 10e-9
-POWER_RAMP = 20e-6
 INPUT_EDGE = 1e-6
 RESET_RELEASE = 200e-6
 CHANGE_BURST = 80
@@ -107,3 +106,78 @@ def selftest_bursts():
 
 def selftest_stop():
     return SELFTEST_RAMP_STOP + 5e-6
+
+
+# ---------------------------------------------------------------------------
+# DC transfer
+# ---------------------------------------------------------------------------
+
+# A staircase from -10 nA to +10 nA in 1 nA steps, each held for five time
+# constants of the TIA at slow_cold and read over its last 3 us.
+DC_FIRST = 80e-6
+DC_STEP = 45e-6
+DC_LEVELS = [step * 1e-9 for step in range(-10, 11)]
+DC_READ = 3e-6
+DC_GUARD = 0.5e-6
+
+
+def dc_points():
+    """(time, current) corners of the DC staircase, from zero at t = 0."""
+    points = [(0.0, 0.0), (20e-6, 0.0), (21e-6, DC_LEVELS[0])]
+    for index, level in enumerate(DC_LEVELS[1:], 1):
+        start = DC_FIRST + (index - 1) * DC_STEP
+        points += [(start, DC_LEVELS[index - 1]), (start + INPUT_EDGE, level)]
+    return points
+
+
+def dc_windows():
+    """(start, stop, current) of each reading of the staircase."""
+    windows = []
+    for index, level in enumerate(DC_LEVELS):
+        stop = DC_FIRST + index * DC_STEP - DC_GUARD
+        windows.append((stop - DC_READ, stop, level))
+    return windows
+
+
+def dc_stop():
+    return DC_FIRST + (len(DC_LEVELS) - 1) * DC_STEP
+
+
+# ---------------------------------------------------------------------------
+# Mismatch
+# ---------------------------------------------------------------------------
+
+# Channel 0 at +5 nA, -5 nA and zero, each held for 45 us and read over its
+# last 3 us.
+MISMATCH_STEPS = ((20e-6, 5e-9), (65e-6, -5e-9), (110e-6, 0.0))
+MISMATCH_HOLD = 45e-6
+
+
+def mismatch_windows():
+    return [(start + MISMATCH_HOLD - DC_GUARD - DC_READ, start + MISMATCH_HOLD - DC_GUARD, current)
+            for start, current in MISMATCH_STEPS]
+
+
+def mismatch_stop():
+    return MISMATCH_STEPS[-1][0] + MISMATCH_HOLD
+
+
+# ---------------------------------------------------------------------------
+# Start-up
+# ---------------------------------------------------------------------------
+
+# Ramp time, VDD ramp start and VDDD ramp start of each case. The second
+# supply starts once the first is up.
+STARTUP_CASES = {
+    "fast_vddd_first": (10e-6, 20e-6, 0.0),
+    "fast_vdd_first": (10e-6, 0.0, 20e-6),
+    "slow_vddd_first": (10e-3, 10e-3, 0.0),
+    "slow_vdd_first": (10e-3, 0.0, 10e-3),
+}
+STARTUP_HOLD = 2e-3
+
+
+def startup_up(case):
+    """Time at which both supplies are up."""
+    ramp, vdd_start, vddd_start = STARTUP_CASES[case]
+    return max(vdd_start, vddd_start) + ramp

@@ -1,10 +1,10 @@
 # ---------------------------------------------------------------------------
 # segments.py  runs the whole-cluster segment decks and measures
 # ---------------------------------------------------------------------------
-"""python3 -m maepix.segments {scan,selftest}
+"""python3 -m maepix.segments {scan,selftest,startup}
 
 A command bench of the sign-off tool. It runs the four segment decks of a
-bench side by side, one ngspice thread each, on the header and cells that
+bench (one for each channel, or each supply ramp) side by side, one ngspice thread each, on the header and cells that
 the tool hands over in $SIGNOFF_HEADER and $SIGNOFF_NETLIST, then prints the
 bench's figures. Any simulation error or unmeasurable reading fails it."""
 
@@ -60,7 +60,7 @@ def run_all(bench):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not (folder and header and netlist):
         raise m.MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    names = [f"{bench}_{segment}" for segment in range(4)]
+    names = SEGMENTS[bench]
     with ThreadPoolExecutor(len(names)) as pool:
         futures = [pool.submit(run_segment, name, folder, header, netlist) for name in names]
     return [future.result() for future in futures]
@@ -171,7 +171,46 @@ def selftest(folders):
     print(f"error_pct = {m.worst(errors):.6g}")
 
 
-BENCHES = {"scan": scan, "selftest": selftest}
+# ---------------------------------------------------------------------------
+# Start-up
+# ---------------------------------------------------------------------------
+
+def startup_case(columns, supplies_up):
+    """(idle current A, settling time s, worst |WE - VWE| V) of one ramp,
+    read 2 ms after both supplies are up."""
+    time = columns["scale"]
+    check = supplies_up + s.STARTUP_HOLD
+    if time[-1] < check:
+        raise m.MeasureError("the start-up record ends before the check")
+    keep = time <= check
+    time, current = time[keep], -columns["idd"][keep]
+    vdd = columns["vdd"][keep]
+    t90 = m.crossing_time(time, vdd, 0.9 * vdd.max(), rising=True)
+    idle = float(np.interp(check, time, current))
+    settle = m.settle_time(time, current, t90, 0.02)
+    deviation = m.worst(abs(float(np.interp(check, time, columns[f"we{k}"][keep]))
+                            - float(np.interp(check, time, columns["vwe"][keep])))
+                        for k in range(4))
+    return idle, settle, deviation
+
+
+def startup(folders):
+    results = []
+    for case, folder in zip(s.STARTUP_CASES, folders):
+        columns = m.read_wrdata(os.path.join(folder, "startup.dat"),
+                                ["idd", "vdd", "vwe", "we0", "we1", "we2", "we3"])
+        results.append(startup_case(columns, s.startup_up(case)))
+    print(f"idd_ua = {min(result[0] for result in results) * 1e6:.6g}")
+    print(f"settle_us = {m.worst(result[1] for result in results) * 1e6:.6g}")
+    print(f"we_dev_mv = {m.worst(result[2] for result in results) * 1e3:.6g}")
+
+
+SEGMENTS = {
+    "scan": [f"scan_{segment}" for segment in range(4)],
+    "selftest": [f"selftest_{segment}" for segment in range(4)],
+    "startup": [f"startup_{case}" for case in s.STARTUP_CASES],
+}
+BENCHES = {"scan": scan, "selftest": selftest, "startup": startup}
 
 
 def main(argv):

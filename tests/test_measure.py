@@ -249,12 +249,13 @@ def test_dc_figures_worst_of_both_ends():
         return {"scale": current, "out": 1.65 - 68e6 * current,
                 "we": 1.2 + offset + 0 * current, "vwe": np.full_like(current, 1.2)}
 
-    first = post.dc_figures(sweep(0.002), sweep(0.004), sweep(-0.009))
-    second = post.dc_figures(sweep(0.002), sweep(-0.009), sweep(0.004))
-    assert first["we_dev_mv"] == pytest.approx(2)
+    nominal = post.dc_figures(sweep(0.002))
+    first = post.dc_range_figures(sweep(0.004), sweep(-0.009))
+    second = post.dc_range_figures(sweep(-0.009), sweep(0.004))
+    assert nominal["we_dev_mv"] == pytest.approx(2)
     assert first["we_dev_range_mv"] == pytest.approx(9)
     assert second["we_dev_range_mv"] == pytest.approx(9)
-    assert first["inl_pct"] < 1e-9
+    assert nominal["inl_pct"] < 1e-9
 
 
 def test_startup_case():
@@ -264,7 +265,7 @@ def test_startup_case():
     we = np.full_like(time, 1.203)
     columns = {"scale": time, "idd": idd, "vdd": vdd, "vwe": np.full_like(time, 1.2),
                "we0": we, "we1": we, "we2": we - 0.011, "we3": we}
-    idle, settle, deviation = post.startup_case(columns, 10e-6)
+    idle, settle, deviation = segments.startup_case(columns, 10e-6 - s.STARTUP_HOLD + 2e-3)
     assert idle == pytest.approx(20e-6, rel=1e-3)
     # 3 exp(-t/40u) falls to 2 % at t = 40u ln(150), counted from 9 us
     assert settle == pytest.approx(40e-6 * math.log(150) - 9e-6, rel=0.01)
@@ -295,3 +296,28 @@ def test_stability_windows_are_kept_apart():
     figures = post.stability_figures(columns)
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=0.03)
+
+
+def test_staircase_reads_each_step():
+    time = np.arange(0, s.dc_stop() + 1e-6, 0.5e-6)
+    current = np.interp(time, *zip(*s.dc_points()))
+    columns = {"scale": time, "out": 1.65 - 68e6 * current, "we": 1.2 + 0 * time,
+               "vwe": 1.2 + 0 * time}
+    rows = post.staircase(columns)
+    assert list(rows["scale"]) == s.DC_LEVELS
+    assert rows["out"] == pytest.approx(1.65 - 68e6 * np.array(s.DC_LEVELS), abs=1e-6)
+    with pytest.raises(m.MeasureError):
+        post.staircase({name: value[time < 0.5 * s.dc_stop()] for name, value in columns.items()})
+
+
+@pytest.mark.parametrize("offset", [0.7e-9, -1.3e-9])
+def test_mismatch_offset_sign_and_gain(offset):
+    time = np.arange(0, s.mismatch_stop() + 1e-6, 0.5e-6)
+    current = np.zeros_like(time)
+    for start, level in s.MISMATCH_STEPS:
+        current[time >= start] = level
+    vmid = np.full_like(time, 1.65)
+    columns = {"scale": time, "out": vmid - 68e6 * (current + offset), "vmid": vmid}
+    transimpedance, measured = post.mismatch_figures(columns)
+    assert transimpedance == pytest.approx(68e6, rel=1e-3)
+    assert measured == pytest.approx(offset, rel=1e-3)
