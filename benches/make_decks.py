@@ -135,7 +135,7 @@ def selftest_deck(segment):
     text += f""".control
 ac lin 1 1k 1k
 let cinj = abs(i(vcal_we)) / (2 * pi * 1e3)
-let top = {charge} / cinj[0]
+let top = {charge} / cinj
 echo "injector_ff = $&cinj"
 echo "ramp_top_v = $&top"
 alterparam ramp_top = $&top

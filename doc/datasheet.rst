@@ -55,7 +55,31 @@ the 100 fF injector gives 105 pA.
 4. Results
 ==========
 
-RESULTS
+The table below gives the figures of the run named in the README (one
+`signoff run signoff/maepix.toml` on 2026-12-22, schematic with estimated
+wire loads). The plots below come from `signoff sim signoff/maepix.toml chain
+--corner tt` of the same tree.
+
+==========================================  ==========  ==========  ==========
+Figure                                      tt          slow_cold   fast_hot
+==========================================  ==========  ==========  ==========
+Transimpedance, channel 0 (MΩ)              68.0        open        46.2
+-3 dB bandwidth (kHz)                       21.4        open        31.3
+Input noise, 10 Hz to 10 kHz (pArms)        12.4        open        16.0
+Nonlinearity over ±10 nA (% of 10 nA)       0.034       0.41        0.0055
+Largest |WE - VWE| over ±10 nA (mV)         0.049       0.0089      0.106
+Adjacent crosstalk at 10 kHz (dB)           -90.1       -84.3       -96.1
+Scan error through the mux (% of 10 nA)     0.017       open        open
+Power per channel (µW)                      24.1
+==========================================  ==========  ==========  ==========
+
+.. image:: plots/chain_ac_tt.png
+
+.. image:: plots/chain_noise_tt.png
+
+The input noise is dominated below 1 kHz by the flicker noise of the input
+sources of the pixel, and it misses the 10 pArms stretch goal at tt. Every
+open figure is listed with its reason in ``signoff/pending``.
 
 5. Changes from the published 0.5 µm design
 ===========================================

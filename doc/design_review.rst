@@ -43,14 +43,14 @@ or run that covers it. A run listed as not run yet is open in
        idle cascodes leave saturation.
      - serious
      - Class-AB park buffer with 4.5 uA of drive at slow_cold.
-     - scan bench phases with every idle channel at +10 nA and at -10 nA;
+     - scan bench states with every idle channel at +10 nA and at -10 nA;
        stability bench (park)
    * - R3
      - At slow_cold and VWE = 1.4 V the mirror input node left Mf 0.10 V of
        the 0.15 V it needs.
      - serious
      - Low-voltage cascode A and B mirrors.
-     - dc bench at VWE = 1.1 V and 1.4 V at every corner (row
+     - dc_range bench at VWE = 1.1 V and 1.4 V at every corner (row
        we_deviation_vwe_range); the other crossings are not run yet
    * - R4
      - Clock bursts only around channel changes never passed st through its
@@ -65,7 +65,7 @@ or run that covers it. A run listed as not run yet is open in
      - serious
      - Each baseline is the channel's own reading through the mux at zero
        input, and the scan error is defined on it.
-     - scan bench, phase 0
+     - scan bench, zero-input state of each segment
    * - R6
      - The start-up rows could pass with the shared segment dead, because the
        rest of the cluster still draws more than 5 uA.
@@ -73,6 +73,7 @@ or run that covers it. A run listed as not run yet is open in
      - Row startup_hold (WE within 15 mV of VWE 2 ms after each ramp), ramps
        of 10 us and 10 ms in both supply orders.
      - startup bench; planted fault that cuts the start-up branch
+       (tests/faults/startup_cut.patch), entered once startup_hold passes
    * - R7
      - The bandwidth budget counted only the TIA pole, while the degenerated
        mirror gate nodes add poles near 33 and 66 kHz at slow_cold.
@@ -123,15 +124,16 @@ or run that covers it. A run listed as not run yet is open in
      - serious
      - ready is the registered flag gated by a comparison of the en and sel
        pins with the connected state, so it falls within gate delays.
-     - chsel tests with the clock stopped after a change; scan bench, which
-       fails when ready is high 0.2 us after a change or low over a reading
+     - chsel tests in Icarus with the clock stopped after a change; scan
+       bench, which fails when ready is high 0.2 us after the change of sel
+       or low over a reading
    * - R15
      - The gain stage was budgeted at the pixel's nearly constant current,
        while Mf2 carries 237 nA at slow_cold with Iin = +10 nA.
      - serious
      - Gain stage budgeted on its own with VR2 at most 0.25 V at Ib2.
-     - dc bench at VWE = 1.1 V and 1.4 V over +/-10 nA at every corner (row
-       we_deviation_vwe_range)
+     - dc_range bench at VWE = 1.1 V and 1.4 V over +/-10 nA at every
+       corner (row we_deviation_vwe_range)
    * - R16
      - out had no stated load, and the TIA could not drive a pad and an
        outside input of about 50 pF.
@@ -150,10 +152,10 @@ or run that covers it. A run listed as not run yet is open in
        leaving Mf 15 mV at VWE = 1.4 V.
      - serious
      - Mirror devices in an n-well tied to their own source node.
-     - dc bench at VWE = 1.4 V (row we_deviation_vwe_range)
+     - dc_range bench at VWE = 1.4 V (row we_deviation_vwe_range)
    * - R19
      - A burst of 70 clocks after a change left no margin for the 71 to 72
        clocks that ready needs.
      - minor
-     - Bursts of at least 80 clocks (the benches use 100).
+     - Bursts of at least 80 clocks, as the benches use.
      - selftest and scan benches, which wait for ready

@@ -22,7 +22,38 @@ cells sequences the mux and tells when a reading is valid.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `signoff run signoff/maepix.toml` on
+2026-12-22, on the schematic with estimated wire loads (the core is not drawn
+yet), at the corners tt, slow_cold and fast_hot. Rows not met or not measured
+are listed in `signoff/pending`.
+
+| Row | Limit | tt | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|
+| function_typical, scan error (% of 10 nA) | ≤ 2 | 0.017 | | | met |
+| function, scan error (% of 10 nA) | ≤ 2 | 0.017 | not measured | not measured | open |
+| power (µW per channel) | ≤ 40 | 24.1 | | | met |
+| noise (pArms, 10 Hz to 10 kHz) | ≤ 20 | 12.4 | 10.6 (wrong operating point) | 16.0 | schematic only |
+| noise_typical, stretch (pArms) | ≤ 10 | 12.4 | | | missed |
+| bandwidth (kHz) | ≥ 12 | 21.4 | 190 (wrong operating point) | 31.3 | schematic only |
+| transimpedance, own row (MΩ) | 45 to 92 | 68.0 | 3.9e-5 | 46.2 | open |
+| nonlinearity (% of 10 nA) | ≤ 1 | 0.034 | 0.41 | 0.0055 | met |
+| we_deviation (mV) | ≤ 15 | 0.049 | 0.0089 | 0.106 | met |
+| we_deviation_vwe_range, own row (mV) | ≤ 15 | not measured | 0.047 | not measured | open |
+| crosstalk, stretch (dB at 10 kHz) | ≤ −45 | −90.1 | −84.3 | −96.1 | met on schematic |
+| stability_pixel (% overshoot) | ≤ 20 | 0.10 | 0.0013 | 0.028 | met |
+| stability_shared (% overshoot) | ≤ 20 | 1.3 | 1.4 | 3.0 | met |
+| stability_gain (% overshoot) | ≤ 20 | 0.19 | 0.53 | 0.0053 | met |
+| stability_tia (% overshoot) | ≤ 20 | 0.00003 | 0.00006 | 0.00016 | met |
+| stability_park (% overshoot) | ≤ 20 | 2.9 | 2.8 | 2.9 | met |
+| selftest (% error) | ≤ 5 | not measured | not measured | not measured | open |
+| gain_sigma, offset (30 samples at tt) | 2 %, ±2 nA | not measured | | | open |
+| startup_current, startup_time, startup_hold | | not measured | not measured | not measured | open |
+| model, logic and flow rows | | not built | | | open |
+
+The chain at slow_cold converged only through ngspice's transient fallback to
+a wrong operating point, so its noise and bandwidth figures there are not the
+circuit's. The own row transimpedance catches it and stays open.
+
 
 ## Pins
 
