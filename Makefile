@@ -45,12 +45,10 @@ clean:
 # ---------------------------------------------------------------------------
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-benches/scan.sp benches/selftest.sp: benches/make_decks.py maepix/schedule.py
-	$(PYTHON) benches/make_decks.py
 
 sim: all
 	signoff sim signoff/maepix.toml scan --corner tt
-	$(PYTHON) -m maepix.plots scan build/signoff/maepix.sim.scan/spec/scan/tt/scan.dat doc/plots/scan_tt.png
+	$(PYTHON) -m maepix.plots scan build/signoff/maepix.sim.scan/spec/scan/tt/scan_1/scan.dat doc/plots/scan_tt.png
 
 check: all
 	@for config in $(CONFIGS); do \

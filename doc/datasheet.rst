@@ -77,6 +77,12 @@ Power per channel (µW)                      24.1
 
 .. image:: plots/chain_noise_tt.png
 
+The scan plot is segment 1 of the scan bench at tt in the same run: channel 0
+at -10 nA is connected first, sel then moves to channel 1 at +10 nA, and ready
+rises 72 clocks later. The shaded windows are the readings.
+
+.. image:: plots/scan_tt.png
+
 The input noise is dominated below 1 kHz by the flicker noise of the input
 sources of the pixel, and it misses the 10 pArms stretch goal at tt. Every
 open figure is listed with its reason in ``signoff/pending``.

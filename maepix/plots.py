@@ -14,22 +14,21 @@ from maepix import measure as m  # noqa: E402
 from maepix import schedule as s  # noqa: E402
 
 
-def scan(data, png):
+def scan(data, png, segment=1):
     columns = m.read_wrdata(data, ["out", "ready", "idd", "iddd", "vdd", "vddd"])
-    time = columns["scale"] * 1e3
+    time = columns["scale"] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2),
                                          gridspec_kw={"height_ratios": [3, 1]})
     top.plot(time, columns["out"], lw=0.8)
-    for start, phase, channel in s.scan_slots():
-        top.axvspan((start + s.SCAN_WINDOW[0]) * 1e3, (start + s.SCAN_WINDOW[1]) * 1e3,
-                    color="tab:orange", alpha=0.3, lw=0)
+    for _, start, stop, _ in s.scan_readings(segment):
+        top.axvspan(start * 1e6, stop * 1e6, color="tab:orange", alpha=0.3, lw=0)
     top.set_ylabel("out (V)")
     top.grid(alpha=0.3)
     bottom.plot(time, columns["ready"], lw=0.8, color="tab:green")
     bottom.set_ylabel("ready (V)")
-    bottom.set_xlabel("time (ms)")
+    bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title("Scan at tt: channels 0 to 3 in five input phases, readings shaded")
+    top.set_title(f"Scan segment {segment} at tt: change from channel {s.scan_previous(segment)}, readings shaded")
     figure.tight_layout()
     figure.savefig(png, dpi=90)
 
