@@ -5,6 +5,7 @@
 input it cannot judge, so a bench never prints a figure it did not measure."""
 
 import math
+import sys
 
 import numpy as np
 
@@ -167,3 +168,17 @@ def worst(values):
     if not values or not all(math.isfinite(v) for v in values):
         raise MeasureError("no values, or a value is not finite")
     return max(values)
+
+
+def command_line(argv, benches, program, call):
+    """Run call(benches[name]) for `program NAME`. Returns the exit code: 2 for
+    a wrong name, 1 for a measurement that failed."""
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m {program} {{{','.join(benches)}}}", file=sys.stderr)
+        return 2
+    try:
+        call(argv[1], benches[argv[1]])
+    except MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -128,15 +128,7 @@ BENCHES = {"dc": dc, "dc_range": dc_range, "mismatch": mismatch, "stability": st
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m maepix.post {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    try:
-        BENCHES[argv[1]]()
-    except m.MeasureError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return m.command_line(argv, BENCHES, "maepix.post", lambda name, bench: bench())
 
 
 if __name__ == "__main__":

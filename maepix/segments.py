@@ -214,15 +214,7 @@ BENCHES = {"scan": scan, "selftest": selftest, "startup": startup}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m maepix.segments {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    try:
-        BENCHES[argv[1]](run_all(argv[1]))
-    except m.MeasureError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return m.command_line(argv, BENCHES, "maepix.segments", lambda name, bench: bench(run_all(name)))
 
 
 if __name__ == "__main__":

@@ -321,3 +321,10 @@ def test_mismatch_offset_sign_and_gain(offset):
     transimpedance, measured = post.mismatch_figures(columns)
     assert transimpedance == pytest.approx(68e6, rel=1e-3)
     assert measured == pytest.approx(offset, rel=1e-3)
+
+
+def test_segments_need_signoff_environment(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert segments.main(["segments", "scan"]) == 1
+    assert segments.main(["segments", "nothing"]) == 2
