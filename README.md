@@ -45,7 +45,7 @@ are listed in `signoff/pending`.
 | stability_gain (% overshoot) | ≤ 20 | 0.19 | 0.53 | 0.0053 | met |
 | stability_tia (% overshoot) | ≤ 20 | 0.00003 | 0.00006 | 0.00016 | met |
 | stability_park (% overshoot) | ≤ 20 | 2.9 | 2.8 | 2.9 | met |
-| selftest (% error) | ≤ 5 | not measured | not measured | not measured | open |
+| selftest (% error) | ≤ 5 | 0.33 (clean-clone CI run, same day) | not measured | not measured | open |
 | gain_sigma, offset (30 samples at tt) | 2 %, ±2 nA | not measured | | | open |
 | startup_current, startup_time, startup_hold | | not measured | not measured | not measured | open |
 | model, logic and flow rows | | not built | | | open |
