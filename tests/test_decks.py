@@ -11,15 +11,18 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import make_cluster_decks  # noqa: E402
 import make_decks  # noqa: E402
 
 from maepix import schedule as s  # noqa: E402
 
 
 def test_generated_decks_are_committed_output():
-    for name, (make, segment) in make_decks.DECKS.items():
-        with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
-            assert handle.read() == make(segment), f"benches/{name}.sp is stale: run benches/make_decks.py"
+    for generator in (make_decks, make_cluster_decks):
+        for name, (make, segment) in generator.DECKS.items():
+            with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
+                assert handle.read() == make(segment), \
+                    f"benches/{name}.sp is stale: run {generator.__name__}.py"
 
 
 def test_scan_segments_read_every_channel_after_ready():
