@@ -15,7 +15,7 @@ NETLISTS = $(LEAVES:%=build/spice/%.spice)
 .PHONY: all netlists sim check clean
 .SECONDARY:
 
-all: netlists build/spice/chsel.spice
+all: netlists build/spice/chsel.spice build/synth/chsel.vvp
 
 netlists: $(NETLISTS)
 
@@ -58,3 +58,35 @@ check: all
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout: build/gds/core.gds build/spice/core_schematic.spice
+
+check: layout
+
+# Magic leaves the rhigh implant marks out of its GDS; marks.py adds them.
+build/gds/core.gds: layout/core.tcl layout/marks.py build/xschem/pixel.spice build/xschem/ota_shared.spice
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/gds/core.log 2>&1 || \
+	  { tail -20 build/gds/core.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/core.log; exit 1; }
+	$(PYTHON_EXE) layout/marks.py $@ $@
+
+# The schematic that LVS holds the core to: no estimated wire loads.
+build/spice/core_schematic.spice: spice/core.spice build/xschem/pixel.spice build/xschem/ota_shared.spice
+	@mkdir -p build/spice
+	{ echo "* core, pixel and ota_shared from the xschem netlists, without wire loads"; \
+	  sed '/^\*/d' spice/core.spice; cat build/xschem/pixel.spice build/xschem/ota_shared.spice; } > $@
+
+layout-png: doc/plots/core_layout.png
+
+doc/plots/core_layout.png: build/gds/core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@

@@ -14,13 +14,13 @@ from maepix import measure as m  # noqa: E402
 from maepix import schedule as s  # noqa: E402
 
 
-def scan(data, png, segment=1):
+def scan(data, png, channel=1, idle=0):
     columns = m.read_wrdata(data, ["out", "ready", "idd", "iddd", "vdd", "vddd"])
     time = columns["scale"] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2),
                                          gridspec_kw={"height_ratios": [3, 1]})
     top.plot(time, columns["out"], lw=0.8)
-    for _, start, stop, _ in s.scan_readings(segment):
+    for _, start, stop, _ in s.scan_readings(channel, idle):
         top.axvspan(start * 1e6, stop * 1e6, color="tab:orange", alpha=0.3, lw=0)
     top.set_ylabel("out (V)")
     top.grid(alpha=0.3)
@@ -28,7 +28,7 @@ def scan(data, png, segment=1):
     bottom.set_ylabel("ready (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title(f"Scan segment {segment} at tt: change from channel {s.scan_previous(segment)}, readings shaded")
+    top.set_title(f"Scan of channel {channel} at tt: change from channel {s.scan_previous(channel)}, readings shaded")
     figure.tight_layout()
     figure.savefig(png, dpi=90)
 

@@ -4,71 +4,90 @@
 """One schedule serves both the deck generator and the measurement, so the
 readings are taken exactly where the stimulus put them.
 
-Both whole-cluster benches run as four segments, one for each channel, side
-by side. Every segment starts from the operating point with chsel in reset,
-releases reset and clocks chsel at 1 MHz only in bursts, because the
-synthesised logic costs seconds of CPU per clock as transistors."""
+The whole-cluster benches run one deck for each channel sequence, side by
+side. Every deck powers up from 0 V, releases reset and clocks chsel at
+1 MHz only in bursts, because each clock edge costs the analog solver about
+ten time points."""
 
 CLOCK_PERIOD = 1e-6
 EDGE = 5e-9
 FULL_SCALE = 10e-9
 INPUT_EDGE = 1e-6
-RESET_RELEASE = 200e-6
 CHANGE_BURST = 80
+
+# Power-up of every clocked deck in the stated order: VDDD, then VDD, then
+# rst_n the start-up time after VDD is up. The inputs step once VDD is up.
+SUPPLY_RAMP = 10e-6
+VDDD_START = 0.0
+VDD_START = 20e-6
+STARTUP_TIME = 500e-6
+SUPPLIES_UP = VDD_START + SUPPLY_RAMP
+INPUT_START = SUPPLIES_UP + 10e-6
+RESET_RELEASE = SUPPLIES_UP + STARTUP_TIME
 
 # ---------------------------------------------------------------------------
 # Scan
 # ---------------------------------------------------------------------------
 
-SCAN_FIRST_BURST = 12
-SCAN_CHANGE = RESET_RELEASE + SCAN_FIRST_BURST * CLOCK_PERIOD + 60e-6
+# Level of every idle channel in each scan deck of a channel, in units of
+# full scale, by the suffix of the deck's name.
+SCAN_IDLE = {"": 0, "_idle_high": +1, "_idle_low": -1}
+
+SCAN_CHANGE = RESET_RELEASE + (CHANGE_BURST + 2) * CLOCK_PERIOD
 SCAN_FIRST_WINDOW = (SCAN_CHANGE + 82e-6, SCAN_CHANGE + 95e-6)
 SCAN_STATES_START = SCAN_CHANGE + 100e-6
 SCAN_SLOT = 80e-6
 SCAN_WINDOW = (60e-6, 77e-6)
 
-# Input of the read channel and of every idle channel, in units of full
-# scale, in each state after the first reading. State 0 is the baseline.
-SCAN_STATES = ((0, 0), (+1, +1), (-1, -1), (+1, -1), (-1, +1))
+# Read-channel input of each state after the first reading, in units of
+# full scale. The zero state of the deck with idle channels at zero is the
+# channel's baseline.
+SCAN_STATES = (("zero", 0), ("high", +1), ("low", -1))
+
+
+def scan_decks():
+    """(name, channel, idle level) of every scan deck."""
+    return [(f"scan_{channel}{suffix}", channel, idle)
+            for channel in range(4) for suffix, idle in SCAN_IDLE.items()]
 
 
 def scan_previous(channel):
     return (channel + 3) % 4
 
 
-def scan_sign(channel):
+def scan_first(channel, idle):
     """Full-scale sign of the read channel in the first reading. The channel
     read before it carries the opposite sign, so the output swings by twice
     full scale across the change."""
+    if idle:
+        return -idle
     return -1 if channel % 2 == 0 else +1
 
 
-def scan_inputs(segment):
-    """(time, [current of each channel]) steps of one scan segment."""
-    previous = scan_previous(segment)
-    first = [0.0] * 4
-    first[previous] = -scan_sign(segment) * FULL_SCALE
-    first[segment] = scan_sign(segment) * FULL_SCALE
-    steps = [(150e-6, first)]
-    for index, (own, idle) in enumerate(SCAN_STATES):
+def scan_inputs(channel, idle):
+    """(time, [current of each channel]) steps of one scan deck."""
+    first = [idle * FULL_SCALE] * 4
+    first[scan_previous(channel)] = -scan_first(channel, idle) * FULL_SCALE
+    first[channel] = scan_first(channel, idle) * FULL_SCALE
+    steps = [(INPUT_START, first)]
+    for index, (_, own) in enumerate(SCAN_STATES):
         levels = [idle * FULL_SCALE] * 4
-        levels[segment] = own * FULL_SCALE
+        levels[channel] = own * FULL_SCALE
         steps.append((SCAN_STATES_START + index * SCAN_SLOT, levels))
     return steps
 
 
-def scan_readings(segment):
-    """(label, start, stop, read-channel current) of every reading of a segment."""
-    readings = [("first", *SCAN_FIRST_WINDOW, scan_sign(segment) * FULL_SCALE)]
-    for index, (own, _) in enumerate(SCAN_STATES):
+def scan_readings(channel, idle):
+    """(label, start, stop, read-channel current) of every reading of a deck."""
+    readings = [("first", *SCAN_FIRST_WINDOW, scan_first(channel, idle) * FULL_SCALE)]
+    for index, (label, own) in enumerate(SCAN_STATES):
         start = SCAN_STATES_START + index * SCAN_SLOT
-        readings.append((f"state{index}", start + SCAN_WINDOW[0], start + SCAN_WINDOW[1],
-                         own * FULL_SCALE))
+        readings.append((label, start + SCAN_WINDOW[0], start + SCAN_WINDOW[1], own * FULL_SCALE))
     return readings
 
 
 def scan_bursts():
-    return [(RESET_RELEASE, SCAN_FIRST_BURST), (SCAN_CHANGE, CHANGE_BURST)]
+    return [(RESET_RELEASE, CHANGE_BURST), (SCAN_CHANGE, CHANGE_BURST)]
 
 
 def scan_stop():
@@ -82,10 +101,13 @@ def scan_stop():
 SELFTEST_CURRENT = 105e-12
 SELFTEST_PULSE = 1e-3
 SELFTEST_ST_BURST = 6
-SELFTEST_SETTLE = 60e-6
 SELFTEST_BASELINE = 80e-6
 SELFTEST_RAMP_DELAY = 10e-6
 SELFTEST_PLATEAU = (0.45e-3, 0.95e-3)
+
+# Each full-scale plateau is read 72 to 114 us after its step, about eight
+# time constants of the output at slow_cold (9 us), so the gain is settled.
+SELFTEST_SETTLE = 120e-6
 
 SELFTEST_HIGH = RESET_RELEASE + (CHANGE_BURST + 2) * CLOCK_PERIOD
 SELFTEST_LOW = SELFTEST_HIGH + SELFTEST_SETTLE
@@ -96,7 +118,7 @@ SELFTEST_RAMP_STOP = SELFTEST_RAMP_START + SELFTEST_PULSE
 
 
 def selftest_inputs():
-    """(time, current) steps of the read channel in every self-test segment."""
+    """(time, current) steps of the read channel in every self-test deck."""
     return [(SELFTEST_HIGH, FULL_SCALE), (SELFTEST_LOW, -FULL_SCALE), (SELFTEST_ZERO, 0.0)]
 
 
@@ -166,10 +188,10 @@ def mismatch_stop():
 # Start-up
 # ---------------------------------------------------------------------------
 
-# Ramp time, VDD ramp start and VDDD ramp start of each case. The second
-# supply starts once the first is up.
+# Ramp time, VDD ramp start and VDDD ramp start of each case, held in reset.
+# The second supply starts once the first is up.
 STARTUP_CASES = {
-    "fast_vddd_first": (10e-6, 20e-6, 0.0),
+    "fast_vddd_first": (SUPPLY_RAMP, VDD_START, VDDD_START),
     "fast_vdd_first": (10e-6, 0.0, 20e-6),
     "slow_vddd_first": (10e-3, 10e-3, 0.0),
     "slow_vdd_first": (10e-3, 0.0, 10e-3),
@@ -181,3 +203,33 @@ def startup_up(case):
     """Time at which both supplies are up."""
     ramp, vdd_start, vddd_start = STARTUP_CASES[case]
     return max(vdd_start, vddd_start) + ramp
+
+
+# Power-up in the stated order on the fast ramps, VDDD then VDD, with rst_n
+# released the start-up time after VDD enters its range and the clock
+# running. Channel 0 reads +10 nA from the end of the VDD ramp on.
+RELEASE_CASE = "fast_vddd_first"
+VDD_LOW = 3.0
+RELEASE_LEAD = 10
+RELEASE_FIRST_WINDOW = (82e-6, 95e-6)
+RELEASE_STATES_START = 100e-6
+
+
+def release_time(vdd):
+    """Earliest rst_n release for a supply of vdd volts."""
+    ramp, vdd_start, _ = STARTUP_CASES[RELEASE_CASE]
+    return vdd_start + ramp * min(1.0, VDD_LOW / vdd) + STARTUP_TIME
+
+
+def release_readings(release):
+    """(label, start, stop, channel 0 current) of every reading after the release."""
+    readings = [("first", release + RELEASE_FIRST_WINDOW[0], release + RELEASE_FIRST_WINDOW[1],
+                 FULL_SCALE)]
+    for index, (label, own) in enumerate(SCAN_STATES):
+        start = release + RELEASE_STATES_START + index * SCAN_SLOT
+        readings.append((label, start + SCAN_WINDOW[0], start + SCAN_WINDOW[1], own * FULL_SCALE))
+    return readings
+
+
+def release_stop(vdd):
+    return release_time(vdd) + RELEASE_STATES_START + len(SCAN_STATES) * SCAN_SLOT

@@ -1,17 +1,19 @@
 # ---------------------------------------------------------------------------
-# segments.py  runs the whole-cluster segment decks and measures
+# segments.py  runs the whole-cluster decks and measures
 # ---------------------------------------------------------------------------
 """python3 -m maepix.segments {scan,selftest,startup}
 
-A command bench of the sign-off tool. It runs the four segment decks of a
-bench (one for each channel, or each supply ramp) side by side, one ngspice thread each, on the header and cells that
-the tool hands over in $SIGNOFF_HEADER and $SIGNOFF_NETLIST, then prints the
-bench's figures. Any simulation error or unmeasurable reading fails it."""
+A command bench of the sign-off tool. It runs the decks of a bench side by
+side, one ngspice thread each, on the header and cells that the tool hands
+over in $SIGNOFF_HEADER and $SIGNOFF_NETLIST, then prints the bench's
+figures. Any simulation error, operating point from the transient fallback
+or unmeasurable reading fails it."""
 
 import os
 import re
 import subprocess
 import sys
+from time import monotonic
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -20,107 +22,172 @@ from maepix import measure as m
 from maepix import schedule as s
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PARALLEL = 4
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"no such vector|unable to open|undefined parameter|"
-                    r"measure .* failed|too (few|many) parameters", re.I | re.M)
+                    r"measure .* failed|too (few|many) parameters|"
+                    r"mismatched XSPICE/co-simulator|can not be reused|time reversal", re.I | re.M)
+FALLBACK = re.compile(r"transient op", re.I)
+IMAGE = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)(")')
 
 
 # ---------------------------------------------------------------------------
 # Running
 # ---------------------------------------------------------------------------
 
-def deck_text(name, header, netlist):
+def deck_text(name, header, netlist, work, params=None):
+    """The deck as run in work: the header and cells first, the Icarus image
+    linked into work, and params (name: value) after the deck's own."""
     with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
         title, body = handle.read().split("\n", 1)
-    body = body.replace("$ROOT", ROOT)
+
+    # ngspice lowers the case of sim_args, so the image is reached through
+    # a link with a lower-case name in the run folder.
+    def link(match):
+        image = os.path.join(ROOT, match.group(2))
+        if not os.path.isfile(image):
+            raise m.MeasureError(f"{name}: {image} is missing (make all)")
+        place = os.path.join(work, "chsel_image")
+        if os.path.lexists(place):
+            os.remove(place)
+        os.symlink(image, place)
+        return f"{match.group(1)}./chsel_image{match.group(3)}"
+
+    body = IMAGE.sub(link, body).replace("$ROOT", ROOT)
+    if params:
+        lines = "".join(f".param {key}={value}\n" for key, value in params.items())
+        if ".control" not in body:
+            raise m.MeasureError(f"{name}: the deck has no .control section")
+        body = body.replace(".control", lines + ".control", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
-def run_segment(name, folder, header, netlist):
-    """Run one segment deck in its own folder and return the folder."""
+def check_log(name, text, returncode, log):
+    found = ERRORS.search(text)
+    if returncode != 0 or found:
+        reason = found.group(0) if found else f"exit code {returncode}"
+        raise m.MeasureError(f"{name}: ngspice failed ({reason}); see {log}")
+    if FALLBACK.search(text):
+        raise m.MeasureError(f"{name}: the operating point came from the transient fallback; see {log}")
+
+
+def run_deck(name, folder, header, netlist, params=None):
+    """Run one deck in its own folder and return the folder."""
     work = os.path.join(folder, name)
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, "run.sp"), "w") as handle:
-        handle.write(deck_text(name, header, netlist))
-    with open(os.path.join(work, "run.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
+        handle.write(deck_text(name, header, netlist, work, params))
+    log = os.path.join(work, "run.log")
+    start = monotonic()
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=handle,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    with open(os.path.join(work, "run.log")) as handle:
+    with open(log) as handle:
         text = handle.read()
-    found = ERRORS.search(text)
-    if done.returncode != 0 or found:
-        reason = found.group(0) if found else f"exit code {done.returncode}"
-        raise m.MeasureError(f"{name}: ngspice failed ({reason}); see {work}/run.log")
+    points = re.findall(r"No\. of Data Rows : (\d+)", text)
+    print(f"{name} ran {points[-1] if points else 'no'} time points in "
+          f"{monotonic() - start:.0f} s", file=sys.stderr)
+    check_log(name, text, done.returncode, log)
     return work
 
 
-def run_all(bench):
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    values = [os.environ.get(name) for name in names]
+    if not all(values):
         raise m.MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    names = SEGMENTS[bench]
-    with ThreadPoolExecutor(len(names)) as pool:
-        futures = [pool.submit(run_segment, name, folder, header, netlist) for name in names]
-    return [future.result() for future in futures]
+    return values
+
+
+def run_decks(names, params=None):
+    """{name: folder} of decks run side by side, at most PARALLEL at once."""
+    folder, header, netlist = environment()
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        futures = {name: pool.submit(run_deck, name, folder, header, netlist, params) for name in names}
+    return {name: future.result() for name, future in futures.items()}
+
+
+def printed_value(path, name):
+    """A value that a deck echoed as 'name = number' into its log."""
+    with open(path) as handle:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", handle.read(), re.M)
+    if len(found) != 1:
+        raise m.MeasureError(f"{path}: {name} is printed {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise m.MeasureError(f"{path}: {name} = {found[0]}") from error
+    if not np.isfinite(value) or value <= 0:
+        raise m.MeasureError(f"{path}: {name} = {found[0]}")
+    return value
 
 
 # ---------------------------------------------------------------------------
 # Scan
 # ---------------------------------------------------------------------------
 
-def scan_segment_readings(columns, segment, vddd):
-    """{label: volts} of one scan segment. ready must fall within 0.2 us of
-    the change of sel and be high over every reading window."""
+def scan_deck_readings(columns, channel, idle, vddd):
+    """{label: volts} of one scan deck. ready must be high for the channel
+    before, fall within 0.2 us of the change of sel and be high over every
+    reading window."""
     time, out, ready = columns["scale"], columns["out"], columns["ready"]
+    before = (time >= s.SCAN_CHANGE - 6e-6) & (time <= s.SCAN_CHANGE - 1e-6)
+    if not np.any(before) or ready[before].min() < 0.7 * vddd:
+        raise m.MeasureError(f"channel {channel}: ready was not high before the change of sel")
     stale = (time >= s.SCAN_CHANGE + 0.2e-6) & (time <= s.SCAN_CHANGE + 2e-6)
     if not np.any(stale) or ready[stale].max() > 0.3 * vddd:
-        raise m.MeasureError(f"segment {segment}: ready stayed high after the change of sel")
+        raise m.MeasureError(f"channel {channel}: ready stayed high after the change of sel")
     readings = {}
-    for label, start, stop, _ in s.scan_readings(segment):
+    for label, start, stop, _ in s.scan_readings(channel, idle):
         inside = (time >= start) & (time <= stop)
         if not np.any(inside) or ready[inside].min() < 0.7 * vddd:
-            raise m.MeasureError(f"segment {segment}: ready is not high over reading {label}")
+            raise m.MeasureError(f"channel {channel}: ready is not high over reading {label}")
         readings[label] = m.window_mean(time, out, start, stop)
     return readings
 
 
-def scan_errors(segments):
-    """Worst reading error in percent of full scale, each reading on its own
-    channel's zero-input baseline and scaled by channel 0's transimpedance,
-    and that transimpedance."""
-    zero = segments[0]
-    gain = m.transimpedance(zero["state1"], zero["state2"], s.FULL_SCALE, -s.FULL_SCALE)
+def scan_errors(decks):
+    """Worst reading error in percent of full scale and channel 0's
+    transimpedance. decks maps (channel, idle) to its readings. Each reading
+    is taken on the zero-input reading of its channel with idle channels at
+    zero, and scaled by channel 0's transimpedance from that deck."""
+    wanted = {(channel, idle) for _, channel, idle in s.scan_decks()}
+    if set(decks) != wanted:
+        raise m.MeasureError(f"scan decks missing: {sorted(wanted - set(decks))}")
+    zero = decks[(0, 0)]
+    gain = m.transimpedance(zero["high"], zero["low"], s.FULL_SCALE, -s.FULL_SCALE)
     errors = []
-    for segment, readings in enumerate(segments):
-        for label, _, _, current in s.scan_readings(segment):
-            if label == "state0":
+    for (channel, idle), readings in decks.items():
+        baseline = decks[(channel, 0)]["zero"]
+        for label, _, _, current in s.scan_readings(channel, idle):
+            if idle == 0 and label == "zero":
                 continue
-            errors.append(m.reading_error_percent(readings[label], readings["state0"], current,
+            errors.append(m.reading_error_percent(readings[label], baseline, current,
                                                   gain, s.FULL_SCALE))
     return m.worst(errors), gain
 
 
-def segment_power(columns):
-    """Average power from all supplies after reset release, in watts."""
+def deck_power(columns, start):
+    """Average power drawn from VDD and VDDD after start, in watts."""
     time = columns["scale"]
     power = -(columns["vdd"] * columns["idd"] + columns["vddd"] * columns["iddd"])
-    keep = time >= s.RESET_RELEASE
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise m.MeasureError("no record after the start of the power window")
     return float(np.trapezoid(power[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
 def scan(folders):
-    segments, powers = [], []
-    for segment, folder in enumerate(folders):
-        columns = m.read_wrdata(os.path.join(folder, "scan.dat"),
+    decks, powers = {}, []
+    for name, channel, idle in s.scan_decks():
+        columns = m.read_wrdata(os.path.join(folders[name], "scan.dat"),
                                 ["out", "ready", "idd", "iddd", "vdd", "vddd"])
         if columns["scale"][-1] < s.scan_stop() * 0.999:
-            raise m.MeasureError(f"segment {segment}: the record ends early")
+            raise m.MeasureError(f"{name}: the record ends early")
         vddd = float(columns["vddd"][-1])
-        segments.append(scan_segment_readings(columns, segment, vddd))
-        powers.append(segment_power(columns))
-    error, gain = scan_errors(segments)
+        decks[(channel, idle)] = scan_deck_readings(columns, channel, idle, vddd)
+        powers.append(deck_power(columns, s.RESET_RELEASE))
+    error, gain = scan_errors(decks)
     print(f"error_pct = {error:.6g}")
     print(f"rt0_mohm = {abs(gain) / 1e6:.6g}")
     print(f"uw_per_channel = {np.mean(powers) / 4 * 1e6:.6g}")
@@ -131,7 +198,7 @@ def scan(folders):
 # ---------------------------------------------------------------------------
 
 def selftest_segment(columns):
-    """(pulse amplitude V, transimpedance ohm) of one self-test segment."""
+    """(pulse amplitude V, transimpedance ohm) of one self-test deck."""
     time, out = columns["scale"], columns["out"]
     settle = s.SELFTEST_SETTLE
 
@@ -154,21 +221,34 @@ def selftest_error(amplitude, gain):
 
 def selftest(folders):
     errors = []
-    for segment, folder in enumerate(folders):
-        columns = m.read_wrdata(os.path.join(folder, "selftest.dat"), ["out", "ready", "ramp", "inj"])
+    for channel in range(4):
+        name = f"selftest_{channel}"
+        columns = m.read_wrdata(os.path.join(folders[name], "selftest.dat"),
+                                ["out", "ready", "ramp", "inj"])
         time = columns["scale"]
         if time[-1] < s.selftest_stop() * 0.999:
-            raise m.MeasureError(f"segment {segment}: the record ends early")
+            raise m.MeasureError(f"{name}: the record ends early")
         inj = columns["inj"]
         if np.interp(s.SELFTEST_RAMP_START, time, inj) < 0.5 * inj.max() or inj.max() < 1.0:
-            raise m.MeasureError(f"segment {segment}: inj is not high when the ramp starts")
+            raise m.MeasureError(f"{name}: inj is not high when the ramp starts")
         ready = columns["ready"]
         if np.interp(s.SELFTEST_ST_RISE - 1e-6, time, ready) < 0.5 * ready.max() or ready.max() < 0.5:
-            raise m.MeasureError(f"segment {segment}: ready is low before the pulse")
+            raise m.MeasureError(f"{name}: ready is low before the pulse")
         amplitude, gain = selftest_segment(columns)
         errors.append(selftest_error(amplitude, gain))
-        print(f"pulse_mv_{segment} = {amplitude * 1e3:.6g}")
+        print(f"pulse_mv_{channel} = {amplitude * 1e3:.6g}")
     print(f"error_pct = {m.worst(errors):.6g}")
+
+
+def run_selftest():
+    """Calibrate the ramp on the spare injector at this corner, then run
+    the four self-test decks with that ramp."""
+    calibration = run_decks(["selftest_cal"])["selftest_cal"]
+    log = os.path.join(calibration, "run.log")
+    top = printed_value(log, "ramp_top_v")
+    print(f"injector_ff = {printed_value(log, 'injector_ff') * 1e15:.6g}")
+    print(f"ramp_top_v = {top:.6g}")
+    return run_decks([f"selftest_{k}" for k in range(4)], {"ramp_top": f"{top:.9g}"})
 
 
 # ---------------------------------------------------------------------------
@@ -194,27 +274,60 @@ def startup_case(columns, supplies_up):
     return idle, settle, deviation
 
 
+def release_case(columns):
+    """(first reading error in percent of full scale, release time s) of the
+    power-up with reset released at the earliest time. The first reading
+    after ready is taken on channel 0's own zero-input reading and scaled by
+    its transimpedance from the later readings of the same run."""
+    time, out, ready = columns["scale"], columns["out"], columns["ready"]
+    vdd, vddd = columns["vdd"], float(columns["vddd"][-1])
+    release = m.crossing_time(time, columns["rst_n"], 0.5 * vddd, rising=True)
+    in_range = m.crossing_time(time, vdd, min(s.VDD_LOW, float(vdd.max())) - 1e-3, rising=True)
+    if abs(release - in_range - s.STARTUP_TIME) > 1e-6:
+        raise m.MeasureError(f"rst_n rises {(release - in_range) * 1e6:.4g} us after VDD is in range, "
+                             f"not {s.STARTUP_TIME * 1e6:.4g} us")
+    if time[-1] < s.release_readings(release)[-1][2]:
+        raise m.MeasureError("the record ends before the last reading")
+    if np.interp(release + 1e-6, time, ready) > 0.3 * vddd:
+        raise m.MeasureError("ready is high at the release")
+    readings = {}
+    for label, start, stop, _ in s.release_readings(release):
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside) or ready[inside].min() < 0.7 * vddd:
+            raise m.MeasureError(f"ready is not high over reading {label}")
+        readings[label] = m.window_mean(time, out, start, stop)
+    gain = m.transimpedance(readings["high"], readings["low"], s.FULL_SCALE, -s.FULL_SCALE)
+    current = s.release_readings(release)[0][3]
+    error = m.reading_error_percent(readings["first"], readings["zero"], current, gain, s.FULL_SCALE)
+    return error, release
+
+
 def startup(folders):
     results = []
-    for case, folder in zip(s.STARTUP_CASES, folders):
-        columns = m.read_wrdata(os.path.join(folder, "startup.dat"),
+    for case in s.STARTUP_CASES:
+        columns = m.read_wrdata(os.path.join(folders[f"startup_{case}"], "startup.dat"),
                                 ["idd", "vdd", "vwe", "we0", "we1", "we2", "we3"])
         results.append(startup_case(columns, s.startup_up(case)))
+    columns = m.read_wrdata(os.path.join(folders["startup_release"], "release.dat"),
+                            ["out", "ready", "rst_n", "vdd", "vddd"])
+    first, release = release_case(columns)
     print(f"idd_ua = {min(result[0] for result in results) * 1e6:.6g}")
     print(f"settle_us = {m.worst(result[1] for result in results) * 1e6:.6g}")
     print(f"we_dev_mv = {m.worst(result[2] for result in results) * 1e3:.6g}")
+    print(f"release_us = {release * 1e6:.6g}")
+    print(f"first_error_pct = {first:.6g}")
 
 
-SEGMENTS = {
-    "scan": [f"scan_{segment}" for segment in range(4)],
-    "selftest": [f"selftest_{segment}" for segment in range(4)],
-    "startup": [f"startup_{case}" for case in s.STARTUP_CASES],
+STARTUP_DECKS = [f"startup_{case}" for case in s.STARTUP_CASES] + ["startup_release"]
+BENCHES = {
+    "scan": lambda: scan(run_decks([name for name, _, _ in s.scan_decks()])),
+    "selftest": lambda: selftest(run_selftest()),
+    "startup": lambda: startup(run_decks(STARTUP_DECKS)),
 }
-BENCHES = {"scan": scan, "selftest": selftest, "startup": startup}
 
 
 def main(argv):
-    return m.command_line(argv, BENCHES, "maepix.segments", lambda name, bench: bench(run_all(name)))
+    return m.command_line(argv, BENCHES, "maepix.segments", lambda name, bench: bench())
 
 
 if __name__ == "__main__":

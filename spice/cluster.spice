@@ -10,10 +10,33 @@ xreadout vdd vss vwe we0 we1 we2 we3 ramp out
 + inj_h0 inj_h1 inj_h2 inj_h3 inj_l0 inj_l1 inj_l2 inj_l3 readout
 
 * ---------------------------------------------------------------------------
-* Channel controller at 1.2 V
+* Channel controller in d_cosim
 * ---------------------------------------------------------------------------
-xchsel vddd vss clk rst_n en st sel0 sel1 on0 on1 on2 on3
-+ inj0 inj1 inj2 inj3 ready chsel
+* The deck defines chsel_logic, the d_cosim model of the gate-level netlist,
+* because only the deck knows where the compiled image is. Icarus takes the
+* ports in the module's order, vectors MSB first.
+ain  [clk rst_n en st sel1 sel0]
++    [d_clk d_rst_n d_en d_st d_sel1 d_sel0] chsel_in
+achsel [d_clk d_rst_n d_en d_st d_sel1 d_sel0]
++    [d_on3 d_on2 d_on1 d_on0 d_inj3 d_inj2 d_inj1 d_inj0 d_ready] chsel_logic
+aout [d_on3 d_on2 d_on1 d_on0 d_inj3 d_inj2 d_inj1 d_inj0 d_ready]
++    [a_on3 a_on2 a_on1 a_on0 a_inj3 a_inj2 a_inj1 a_inj0 a_ready] chsel_out
+
+* One threshold at VDDD/2. A bridge with a band passes the unknown state on
+* every edge, and the synchronisers then hold it.
+.model chsel_in  adc_bridge in_low={vddd/2} in_high={vddd/2}
+.model chsel_out dac_bridge out_low=0 out_high={vddd}
+
+* Kit output stages on VDDD
+xbuf_on0    on0    a_on0    vddd vss sg13g2_buf_1
+xbuf_on1    on1    a_on1    vddd vss sg13g2_buf_1
+xbuf_on2    on2    a_on2    vddd vss sg13g2_buf_1
+xbuf_on3    on3    a_on3    vddd vss sg13g2_buf_1
+xbuf_inj0   inj0   a_inj0   vddd vss sg13g2_buf_1
+xbuf_inj1   inj1   a_inj1   vddd vss sg13g2_buf_1
+xbuf_inj2   inj2   a_inj2   vddd vss sg13g2_buf_1
+xbuf_inj3   inj3   a_inj3   vddd vss sg13g2_buf_1
+xbuf_ready  ready  a_ready  vddd vss sg13g2_buf_1
 
 * ---------------------------------------------------------------------------
 * Level shifters and complements

@@ -14,10 +14,15 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "chsel.sv"
 BENCH = ROOT / "tests" / "cases" / "chsel_tb.sv"
 GATES = ROOT / "build" / "synth" / "chsel.v"
+IMAGE = ROOT / "build" / "synth" / "chsel.vvp"
+CLUSTER = ROOT / "spice" / "cluster.spice"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELL_MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+
+def test_tools_are_installed():
+    for tool in ("iverilog", "vvp", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not installed"
 
 
 # ---------------------------------------------------------------------------
@@ -121,14 +126,78 @@ def test_bench_catches_mutant(tmp_path, name):
 
 
 # ---------------------------------------------------------------------------
-# Synthesised netlist, when built
+# Synthesised netlist
 # ---------------------------------------------------------------------------
 
-@pytest.mark.skipif(not GATES.exists(), reason="build/synth/chsel.v not built (make build/spice/chsel.spice)")
+def built(path):
+    assert path.exists(), f"{path.relative_to(ROOT)} is missing: run make all"
+    return path
+
+
 @pytest.mark.parametrize("case", ["select", "stop", "scan"])
 def test_gate_netlist(tmp_path, case):
     models = [CELL_MODELS / "sg13g2_udp.v", CELL_MODELS / "sg13g2_stdcell.v"]
-    image = compile_bench(tmp_path, [GATES, *models, BENCH], "gates")
+    image = compile_bench(tmp_path, [built(GATES), *models, BENCH], "gates")
     figures, log = run_bench(image, case)
     assert figures["failures"] == 0, log
     assert figures["unknowns"] == 0, log
+
+
+# ---------------------------------------------------------------------------
+# Gate-level image in ngspice d_cosim
+# ---------------------------------------------------------------------------
+
+def cosim_lines():
+    """The bridges, the d_cosim instance and the bridge models of the cluster."""
+    text = re.sub(r"\n\+", " ", CLUSTER.read_text())
+    lines = [line for line in text.split("\n") if re.match(r"a\w+\s", line)]
+    lines += [line for line in text.split("\n") if re.match(r"\.model chsel_(in|out)\s", line)]
+    assert len(lines) == 5, lines
+    return "\n".join(lines)
+
+
+COSIM_DECK = """* chsel alone in d_cosim, ports as in the cluster
+.param vddd=1.2
+.model chsel_logic d_cosim simulation="ivlng" sim_args=["./chsel_image"]
+{cosim}
+vclk clk 0 pulse(0 1.2 0.5u 5n 5n 0.495u 1u)
+vrst rst_n 0 pwl(0 0 10u 0 10.005u 1.2)
+ven en 0 1.2
+vst st 0 pwl(0 0 200.2u 0 200.205u 1.2)
+vsel1 sel1 0 pwl(0 1.2 100.2u 1.2 100.205u 0)
+vsel0 sel0 0 pwl(0 0 100.2u 0 100.205u 1.2)
+.control
+tran 10n 220u
+meas tran on2_rise when v(a_on2)=0.6 rise=1
+meas tran on2_fall when v(a_on2)=0.6 fall=1
+meas tran on1_rise when v(a_on1)=0.6 rise=1
+meas tran ready_rise when v(a_ready)=0.6 rise=1
+meas tran ready_fall when v(a_ready)=0.6 fall=1
+meas tran ready_again when v(a_ready)=0.6 rise=2
+meas tran inj1_rise when v(a_inj1)=0.6 rise=1
+let others = v(a_on0) + v(a_on3) + v(a_inj0) + v(a_inj2) + v(a_inj3)
+meas tran others max others
+.endc
+.end
+"""
+
+
+def test_cosim_ports_follow_the_cluster(tmp_path):
+    image = built(IMAGE)
+    (tmp_path / "chsel_image").symlink_to(image)
+    (tmp_path / "run.sp").write_text(COSIM_DECK.format(cosim=cosim_lines()))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    assert not re.search(r"mismatched|can not be reused|failed", log, re.I), log
+    found = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", log, re.M)}
+    # sel = 2 connects 7.5 clocks after reset release, ready 64 clocks later
+    assert 16e-6 < found["on2_rise"] < 20e-6
+    assert found["ready_rise"] - found["on2_rise"] == pytest.approx(64e-6, abs=0.1e-6)
+    # sel = 1 drops ready at once and connects channel 1 after break before make
+    assert found["ready_fall"] == pytest.approx(100.2e-6, abs=0.1e-6)
+    assert 100.2e-6 < found["on2_fall"] < found["on1_rise"] < 110e-6
+    assert found["ready_again"] - found["on1_rise"] == pytest.approx(64e-6, abs=0.1e-6)
+    assert 200.2e-6 < found["inj1_rise"] < 204e-6
+    assert found["others"] < 0.1

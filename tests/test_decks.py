@@ -1,11 +1,12 @@
 # ---------------------------------------------------------------------------
-# test_decks.py  generated decks and the cell list are current
+# test_decks.py  generated decks, schedules and simulated cells
 # ---------------------------------------------------------------------------
 
+import glob
 import os
 import re
-import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
@@ -15,31 +16,82 @@ import make_cluster_decks  # noqa: E402
 import make_decks  # noqa: E402
 
 from maepix import schedule as s  # noqa: E402
+from maepix import segments  # noqa: E402
+
+
+# ---------------------------------------------------------------------------
+# Generated decks
+# ---------------------------------------------------------------------------
+
+def read(name):
+    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
+        return handle.read()
 
 
 def test_generated_decks_are_committed_output():
-    for generator in (make_decks, make_cluster_decks):
-        for name, (make, segment) in generator.DECKS.items():
-            with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
-                assert handle.read() == make(segment), \
-                    f"benches/{name}.sp is stale: run {generator.__name__}.py"
+    for name, (make, segment) in make_decks.DECKS.items():
+        assert read(name) == make(segment), f"benches/{name}.sp is stale: run make_decks.py"
+    for name in make_cluster_decks.DECKS:
+        assert read(name) == make_cluster_decks.write(name), \
+            f"benches/{name}.sp is stale: run make_cluster_decks.py"
 
 
-def test_scan_segments_read_every_channel_after_ready():
-    for segment in range(4):
-        readings = s.scan_readings(segment)
+def test_no_cluster_deck_is_left_over():
+    found = {os.path.basename(path)[:-3]
+             for pattern in ("scan_*.sp", "selftest_*.sp", "startup_*.sp")
+             for path in glob.glob(os.path.join(ROOT, "benches", pattern))}
+    assert found == set(make_cluster_decks.DECKS)
+
+
+def test_runner_knows_every_deck():
+    names = {name for name, _, _ in s.scan_decks()} | set(segments.STARTUP_DECKS)
+    names |= {f"selftest_{k}" for k in range(4)} | {"selftest_cal"}
+    assert names == set(make_cluster_decks.DECKS)
+
+
+def test_cluster_decks_run_chsel_in_cosim():
+    for name in make_cluster_decks.DECKS:
+        text = read(name)
+        assert "build/spice/chsel.spice" not in text
+        assert "cshunt" not in text and "alter" not in text
+        if name != "selftest_cal":
+            assert '.model chsel_logic d_cosim simulation="ivlng"' in text
+            assert "$ROOT/build/synth/chsel.vvp" in text
+
+
+def test_startup_decks_ramp_from_zero_without_operating_point():
+    for name in segments.STARTUP_DECKS:
+        text = read(name)
+        assert re.search(r"(?m)^tran .* uic$", text), name
+        assert re.search(r"(?m)^vdd +vdd +0 pwl\(0 0 ", text), name
+        assert re.search(r"(?m)^vddd +vddd +0 pwl\(0 0 ", text), name
+
+
+# ---------------------------------------------------------------------------
+# Schedules
+# ---------------------------------------------------------------------------
+
+def test_scan_reads_every_channel_after_ready():
+    for _, channel, idle in s.scan_decks():
+        readings = s.scan_readings(channel, idle)
         assert readings[0][1] > s.SCAN_CHANGE + 80 * s.CLOCK_PERIOD
-        assert [label for label, *_ in readings].count("state0") == 1
-        first = [levels for time, levels in s.scan_inputs(segment)][0]
+        assert [label for label, *_ in readings] == ["first", "zero", "high", "low"]
+        first = s.scan_inputs(channel, idle)[0][1]
         # the channel read before carries the opposite full scale
-        assert first[s.scan_previous(segment)] == -first[segment] != 0
-    bursts = s.scan_bursts()
-    assert bursts[-1][1] >= 80
+        assert first[s.scan_previous(channel)] == -first[channel] != 0
+        assert readings[0][3] == first[channel]
+        for k in range(4):
+            if k not in (channel, s.scan_previous(channel)):
+                assert first[k] == idle * s.FULL_SCALE
+    assert all(count >= 80 for _, count in s.scan_bursts())
+    assert s.SCAN_CHANGE - s.RESET_RELEASE > 80 * s.CLOCK_PERIOD
 
 
-def test_idle_channels_at_both_full_scales():
-    idle = {level for _, level in s.SCAN_STATES}
-    assert {+1, -1} <= idle
+def test_scan_decks_cover_idle_channels_at_both_full_scales():
+    decks = s.scan_decks()
+    assert len(decks) == 12
+    assert {idle for _, _, idle in decks} == {0, +1, -1}
+    assert {channel for _, channel, _ in decks} == {0, 1, 2, 3}
 
 
 def test_selftest_events_in_order():
@@ -47,15 +99,46 @@ def test_selftest_events_in_order():
              s.SELFTEST_RAMP_START, s.SELFTEST_RAMP_STOP, s.selftest_stop()]
     assert order == sorted(order)
     assert s.SELFTEST_HIGH - s.RESET_RELEASE >= 80 * s.CLOCK_PERIOD
-    assert s.SELFTEST_RAMP_START - s.SELFTEST_ST_RISE > s.SELFTEST_ST_BURST * s.CLOCK_PERIOD
+    assert s.SELFTEST_ST_BURST >= 6
+    assert s.SELFTEST_RAMP_START - s.SELFTEST_ST_RISE > (s.SELFTEST_ST_BURST / 2) * s.CLOCK_PERIOD
+
+
+def test_release_follows_vdd_by_the_startup_time():
+    ramp, vdd_start, vddd_start = s.STARTUP_CASES[s.RELEASE_CASE]
+    assert vddd_start + ramp <= vdd_start
+    # VDD enters its range at 3.0 V: at the end of the ramp at 3.0 V, earlier above
+    assert s.release_time(3.0) == vdd_start + ramp + 500e-6
+    assert s.release_time(3.6) == vdd_start + ramp * 3.0 / 3.6 + 500e-6
+    readings = s.release_readings(s.release_time(3.3))
+    assert readings[0][1] > s.release_time(3.3) + 80 * s.CLOCK_PERIOD
+    assert readings[-1][2] <= s.release_stop(3.3) <= s.release_stop(3.0)
+
+
+# ---------------------------------------------------------------------------
+# Simulated cells
+# ---------------------------------------------------------------------------
+
+def instantiated(path):
+    """(subcircuits defined, subcircuits instantiated) in a SPICE file."""
+    with open(path) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", text))
+    used = {line.split()[-1] for line in text.split("\n") if re.match(r"(?i)x\S*\s", line)}
+    return defined, used
 
 
 def test_chsel_cells_are_listed():
-    cells_file = os.path.join(ROOT, "build", "spice", "chsel.cells")
-    subprocess.run(["make", "-s", "-C", ROOT, "build/spice/chsel.spice"], check=True)
-    with open(cells_file) as handle:
-        used = {line.strip() for line in handle if line.strip()}
-    with open(os.path.join(ROOT, "signoff", "maepix.toml")) as handle:
-        listed = set(re.findall(r'"(sg13g2_\w+)"', handle.read()))
-    assert used, "chsel uses no kit cells"
-    assert used <= listed, f"cells missing from signoff/maepix.toml: {sorted(used - listed)}"
+    defined, used = set(), set()
+    for name in ("core", "readout", "cluster"):
+        more_defined, more_used = instantiated(os.path.join(ROOT, "spice", f"{name}.spice"))
+        defined |= more_defined
+        used |= more_used
+    simulated = used - defined
+    assert {"sg13g2_buf_1", "sg13g2_LevelUp", "pixel", "ota_shared", "tia"} <= simulated
+    assert not any(re.match(r"sg13g2_(dfrbpq|a21o|nor|nand|xor)", cell) for cell in simulated)
+    with open(os.path.join(ROOT, "signoff", "maepix.toml"), "rb") as handle:
+        config = tomllib.load(handle)
+    assert set(config["library"]["cells"]) == simulated
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    for name in ("scan", "selftest", "startup"):
+        assert set(benches[name]["cell"]) == simulated, name

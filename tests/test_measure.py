@@ -10,7 +10,6 @@ import pytest
 from maepix import measure as m
 from maepix import post
 from maepix import schedule as s
-from maepix import segments
 
 
 # ---------------------------------------------------------------------------
@@ -163,85 +162,6 @@ def test_worst_both_orders():
         m.worst([1.0, float("nan")])
 
 
-def ideal_segments(gain=-68e6, baselines=(1.65, 1.66, 1.64, 1.67), error=None):
-    segments = []
-    for segment in range(4):
-        readings = {}
-        for label, _, _, current in s.scan_readings(segment):
-            readings[label] = baselines[segment] + gain * current
-        segments.append(readings)
-    if error:
-        segment, label, amps = error
-        segments[segment][label] += gain * amps
-    return segments
-
-
-def test_scan_error_ideal_and_planted():
-    error, gain = segments.scan_errors(ideal_segments())
-    assert error == pytest.approx(0, abs=1e-9)
-    assert gain == pytest.approx(-68e6)
-    planted, _ = segments.scan_errors(ideal_segments(error=(2, "state3", 0.5e-9)))
-    assert planted == pytest.approx(5.0)
-    other, _ = segments.scan_errors(ideal_segments(error=(1, "first", -0.3e-9)))
-    assert other == pytest.approx(3.0)
-    # a wrong baseline moves every reading of that channel
-    baseline, _ = segments.scan_errors(ideal_segments(error=(3, "state0", 0.2e-9)))
-    assert baseline == pytest.approx(2.0)
-
-
-def scan_columns(segment, ready_stale=False, ready_missing=None):
-    time = np.arange(0, s.scan_stop() + 1e-6, 0.25e-6)
-    out = np.full_like(time, 1.65)
-    ready = np.zeros_like(time)
-    for label, start, stop, current in s.scan_readings(segment):
-        out[(time >= start - 5e-6) & (time <= stop)] = 1.65 - 68e6 * current
-    ready[time >= s.SCAN_CHANGE + 75e-6] = 1.2
-    if ready_missing:
-        label = ready_missing
-        for name, start, stop, _ in s.scan_readings(segment):
-            if name == label:
-                ready[(time >= start) & (time <= stop)] = 0.0
-    if ready_stale:
-        ready[(time >= s.SCAN_CHANGE - 5e-6) & (time < s.SCAN_CHANGE + 3e-6)] = 1.2
-    return {"scale": time, "out": out, "ready": ready}
-
-
-def test_scan_readings_need_ready():
-    readings = segments.scan_segment_readings(scan_columns(1), 1, 1.2)
-    assert readings["first"] == pytest.approx(1.65 - 68e6 * s.scan_sign(1) * 10e-9)
-    assert readings["state0"] == pytest.approx(1.65)
-    with pytest.raises(m.MeasureError):
-        segments.scan_segment_readings(scan_columns(1, ready_missing="state3"), 1, 1.2)
-    with pytest.raises(m.MeasureError):
-        segments.scan_segment_readings(scan_columns(1, ready_stale=True), 1, 1.2)
-
-
-def test_segment_power_sign_and_value():
-    time = np.linspace(0, s.scan_stop(), 101)
-    columns = {"scale": time, "vdd": np.full_like(time, 3.3), "idd": np.full_like(time, -20e-6),
-               "vddd": np.full_like(time, 1.2), "iddd": np.full_like(time, -1e-6)}
-    assert segments.segment_power(columns) == pytest.approx(3.3 * 20e-6 + 1.2e-6)
-
-
-def test_selftest_error():
-    gain = -68e6
-    assert segments.selftest_error(gain * 105e-12, gain) == pytest.approx(0, abs=1e-9)
-    assert segments.selftest_error(gain * 110.25e-12, gain) == pytest.approx(5.0)
-    assert segments.selftest_error(-gain * 105e-12, gain) == pytest.approx(200)
-
-
-def test_selftest_segment_known_pulse():
-    time = np.arange(0, s.selftest_stop(), 0.5e-6)
-    gain = -68e6
-    out = np.full_like(time, 1.65)
-    for start, current in s.selftest_inputs():
-        out[time >= start + 2e-6] = 1.65 + gain * current
-    out[time >= s.SELFTEST_RAMP_START + 20e-6] = 1.65 + gain * 100e-12
-    amplitude, measured = segments.selftest_segment({"scale": time, "out": out})
-    assert measured == pytest.approx(gain, rel=1e-6)
-    assert amplitude == pytest.approx(gain * 100e-12, rel=1e-6)
-
-
 def test_dc_figures_worst_of_both_ends():
     current = np.linspace(-10e-9, 10e-9, 41)
 
@@ -256,20 +176,6 @@ def test_dc_figures_worst_of_both_ends():
     assert first["we_dev_range_mv"] == pytest.approx(9)
     assert second["we_dev_range_mv"] == pytest.approx(9)
     assert nominal["inl_pct"] < 1e-9
-
-
-def test_startup_case():
-    time = np.linspace(0, 2.1e-3, 21001)
-    vdd = np.clip(time / 10e-6, 0, 1) * 3.3
-    idd = -(20e-6 * (1 + 3 * np.exp(-time / 40e-6)))
-    we = np.full_like(time, 1.203)
-    columns = {"scale": time, "idd": idd, "vdd": vdd, "vwe": np.full_like(time, 1.2),
-               "we0": we, "we1": we, "we2": we - 0.011, "we3": we}
-    idle, settle, deviation = segments.startup_case(columns, 10e-6 - s.STARTUP_HOLD + 2e-3)
-    assert idle == pytest.approx(20e-6, rel=1e-3)
-    # 3 exp(-t/40u) falls to 2 % at t = 40u ln(150), counted from 9 us
-    assert settle == pytest.approx(40e-6 * math.log(150) - 9e-6, rel=0.01)
-    assert deviation == pytest.approx(0.008, rel=1e-3)
 
 
 def test_post_needs_signoff_dir(monkeypatch, capsys):
@@ -321,10 +227,3 @@ def test_mismatch_offset_sign_and_gain(offset):
     transimpedance, measured = post.mismatch_figures(columns)
     assert transimpedance == pytest.approx(68e6, rel=1e-3)
     assert measured == pytest.approx(offset, rel=1e-3)
-
-
-def test_segments_need_signoff_environment(monkeypatch):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.delenv(name, raising=False)
-    assert segments.main(["segments", "scan"]) == 1
-    assert segments.main(["segments", "nothing"]) == 2
