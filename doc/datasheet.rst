@@ -35,8 +35,12 @@ clk                               up to 1 MHz
 VWE command step                  no faster than 100 mV in 100 µs
 ================================  ===================================
 
-VDDD must be up and rst_n released before the switch controls are defined.
-After power-up rst_n is held low until both supplies are up, then released.
+The supplies must come up in the order VDDD, then VDD, and rst_n must be
+held low until at least 500 µs (the start-up time) after VDD is within its
+range, because ready counts clocks from the release of rst_n and knows
+nothing of the analog supply. The switch controls are defined once VDDD is up
+and rst_n has been released. With VDD up before VDDD the level shifters draw
+up to 1.4 mA at 70 °C until VDDD arrives, so that order must be avoided.
 
 3. Operation
 ============
@@ -56,22 +60,33 @@ the 100 fF injector gives 105 pA.
 ==========
 
 The table below gives the figures of the run named in the README (one
-`signoff run signoff/maepix.toml` on 2026-12-22, schematic with estimated
-wire loads). The plots below come from `signoff sim signoff/maepix.toml chain
---corner tt` of the same tree.
+`signoff run signoff/maepix.toml` on 2026-12-23, schematic with estimated
+wire loads). "fallback" marks a run whose operating point came from ngspice's
+transient fallback, so its figure is not the circuit's. The plots below come
+from the first cut's `signoff sim signoff/maepix.toml chain --corner tt` and
+scan run of 2026-12-22, whose tt figures agree with this run within 0.1 %.
 
 ==========================================  ==========  ==========  ==========
 Figure                                      tt          slow_cold   fast_hot
 ==========================================  ==========  ==========  ==========
-Transimpedance, channel 0 (MΩ)              68.0        open        46.2
--3 dB bandwidth (kHz)                       21.4        open        31.3
-Input noise, 10 Hz to 10 kHz (pArms)        12.4        open        16.0
-Nonlinearity over ±10 nA (% of 10 nA)       0.034       0.41        0.0055
-Largest |WE - VWE| over ±10 nA (mV)         0.049       0.0089      0.106
-Adjacent crosstalk at 10 kHz (dB)           -90.1       -84.3       -96.1
-Scan error through the mux (% of 10 nA)     0.017       open        open
-Power per channel (µW)                      24.1
+Transimpedance, channel 0 (MΩ)              68.01       90.41       fallback
+-3 dB bandwidth (kHz)                       21.43       15.64       fallback
+Input noise, 10 Hz to 10 kHz (pArms)        12.42       10.56       fallback
+Nonlinearity over ±10 nA (% of 10 nA)       0.034       stopped     fallback
+Largest |WE - VWE| over ±10 nA (mV)         0.049       stopped     fallback
+Adjacent crosstalk at 10 kHz (dB)           -90.1       fallback    fallback
+Scan error through the mux (% of 10 nA)     0.022       0.33        0.0049
+Self-test error (%)                         0.014       0.085       0.0074
+Start-up supply current (µA)                28.0        19.2        47.7
+Start-up settling (µs)                      102.6       123.1       5377
+First reading after power-up (% of 10 nA)   0.010       0.031       0.0048
+Power per channel (µW)                      23.95
 ==========================================  ==========  ==========  ==========
+
+The power figure covers VDD and the output buffers and level shifters on
+VDDD. chsel itself runs in Icarus in these runs, so its own power is not
+included. The start-up settling at fast_hot comes from the case with VDD
+before VDDD, which the power-up order of section 2 excludes.
 
 .. image:: plots/chain_ac_tt.png
 
@@ -82,6 +97,12 @@ at -10 nA is connected first, sel then moves to channel 1 at +10 nA, and ready
 rises 72 clocks later. The shaded windows are the readings.
 
 .. image:: plots/scan_tt.png
+
+The core layout (four pixels and the shared segment, 238.8 × 305.2 µm) is
+drawn by layout/core.tcl, DRC clean and LVS matched, from
+`signoff run signoff/core.toml` of 2026-12-23.
+
+.. image:: plots/core_layout.png
 
 The input noise is dominated below 1 kHz by the flicker noise of the input
 sources of the pixel, and it misses the 10 pArms stretch goal at tt. Every

@@ -159,3 +159,81 @@ or run that covers it. A run listed as not run yet is open in
      - minor
      - Bursts of at least 80 clocks, as the benches use.
      - selftest and scan benches, which wait for ready
+
+3. Review of the first cut
+==========================
+
+The first cut was read as its netlists, decks and waveforms, and its
+slow_cold chain and tt scan were run again. The table below gives the
+failing cases found there, in the same form as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Kit-cell logic took 15,275 of the 15,744 time points of a scan
+       segment at tt, 19 minutes of CPU a run.
+     - serious
+     - chsel's gate-level netlist runs in Icarus inside d_cosim, with
+       one-threshold input bridges and sg13g2_buf_1 into each LevelUp. A
+       scan deck now takes 140 to 190 s at each corner.
+     - scan, selftest and startup benches at three corners
+   * - F2
+     - With the bias off the start node floated, so the zero-current state
+       of the beta multiplier was a DC solution.
+     - serious
+     - An always-on weak pull-down on the start node and a pull-up several
+       bias units wide.
+     - startup rows at three corners; fault startup_cut on startup_hold
+   * - F3
+     - The slow_cold chain read a transient fallback point as its operating
+       point (transimpedance 39 ohm) and still passed noise and bandwidth.
+     - serious
+     - A true point at every corner, and the own row transimpedance.
+     - chain bench at three corners; no fallback in any run log
+   * - F4
+     - Runs that alter VWE or the input between analyses start from a
+       fallback point.
+     - serious
+     - VWE and the inputs move inside one transient from a true start, and
+       the clocked decks ramp their supplies from 0 V.
+     - dc_range bench; the segment runner fails on a fallback
+   * - R20
+     - A ten-times-weaker always-on sink cannot be built against a bare bias
+       copy.
+     - serious
+     - A pull-up of several units in triode, sized at ff MOS with wcs rhigh,
+       0 C and 3.6 V.
+     - start-up ratio run of ota_shared at that crossing
+   * - R21
+     - The 5-minute budget of a whole-cluster deck rested on a trial without
+       the analog matrix.
+     - minor
+     - One channel's sequence a deck, the idle-channel sequences as decks of
+       their own, run side by side.
+     - CI time; one start-up deck at fast_hot still takes 565 s (design
+       notes 2.7)
+   * - R22
+     - ready could rise before VDD was up.
+     - serious
+     - Power-up order VDDD, VDD, then rst_n no earlier than 500 us after VDD
+       is in range, stated in the datasheet.
+     - startup_release deck, row startup_first_reading
+   * - R23
+     - Moving chsel into d_cosim left its kit cells unchecked.
+     - minor
+     - The Icarus tests of the RTL and the gate-level netlist run in CI, and
+       a missing tool or netlist now fails them.
+     - tests/test_chsel.py
+   * - R24
+     - The scan's power leaves out chsel's own power.
+     - minor
+     - The figure covers VDD and the buffers and level shifters on VDDD, and
+       says so. chsel's power from the flow's report is not built yet.
+     - scan bench (power)

@@ -87,19 +87,37 @@ C {lab_pin.sym} 1180 -100 0 0 {name=l44 lab=ngate}
 C {lab_pin.sym} 1220 -70 0 1 {name=l45 lab=beta_src}
 C {lab_pin.sym} 1220 -100 0 1 {name=l46 lab=vss}
 T {start-up} 0 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=Msup l=10u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=Msup l=10u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l48 lab=pgate}
 C {lab_pin.sym} 20 -170 0 1 {name=l49 lab=start}
 C {lab_pin.sym} 20 -200 0 1 {name=l50 lab=vdd}
-T {four units, so start wins over Msdn even
-while Mkick overdrives ngate} 110 -224 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -60 0 0 {name=Msdn l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 1 {name=l51 lab=start}
-C {lab_pin.sym} -20 -60 0 0 {name=l52 lab=ngate}
-C {lab_pin.sym} 20 -30 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 20 -60 0 1 {name=l54 lab=vss}
-T {about 1 nA, resets start if the core stops} 110 -84 0 0 0.2 0.2 {}
+T {ten units (0.4 uA at ff, wcs rhigh, 0 C), so it outruns
+the sink stack at least ten times and sits in triode} 110 -224 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -450 -60 0 0 {name=Msdn1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -430 -90 0 1 {name=l235 lab=start}
+C {lab_pin.sym} -470 -60 0 0 {name=l236 lab=start}
+C {lab_pin.sym} -430 -30 0 1 {name=l237 lab=sdn1}
+C {lab_pin.sym} -430 -60 0 1 {name=l238 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -60 0 0 {name=Msdn2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -90 0 1 {name=l239 lab=sdn1}
+C {lab_pin.sym} -320 -60 0 0 {name=l240 lab=sdn1}
+C {lab_pin.sym} -280 -30 0 1 {name=l241 lab=sdn2}
+C {lab_pin.sym} -280 -60 0 1 {name=l242 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -150 -60 0 0 {name=Msdn3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -130 -90 0 1 {name=l243 lab=sdn2}
+C {lab_pin.sym} -170 -60 0 0 {name=l244 lab=sdn2}
+C {lab_pin.sym} -130 -30 0 1 {name=l245 lab=sdn3}
+C {lab_pin.sym} -130 -60 0 1 {name=l246 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -60 0 0 {name=Msdn4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -90 0 1 {name=l247 lab=sdn3}
+C {lab_pin.sym} -20 -60 0 0 {name=l248 lab=sdn3}
+C {lab_pin.sym} 20 -30 0 1 {name=l249 lab=vss}
+C {lab_pin.sym} 20 -60 0 1 {name=l250 lab=vss}
+T {always-on sink: four diode-connected units in
+subthreshold, 16 nA at ff, 0 C, 3.6 V and 60 pA at
+ss, 0 C, 3.0 V. A gate on vdd would carry 15 uA per
+device, so it could never be outrun by a bias copy.} 110 -84 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 80 0 0 {name=Cstart model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 50 0 1 {name=l55 lab=start}
 C {lab_pin.sym} 0 110 0 1 {name=l56 lab=vss}

@@ -22,38 +22,45 @@ cells sequences the mux and tells when a reading is valid.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/maepix.toml` on
-2026-12-22, on the schematic with estimated wire loads (the core is not drawn
-yet), at the corners tt, slow_cold and fast_hot. Rows not met or not measured
-are listed in `signoff/pending`.
+The figures below come from one run of `signoff run signoff/maepix.toml` on
+2026-12-23 in the work tree of this revision, on the schematic with
+estimated wire loads, at the corners tt, slow_cold and fast_hot. The core
+layout figures come from `signoff run signoff/core.toml` of the same day,
+on the extracted core. Rows not met or not measured are listed with their
+reasons in `signoff/pending`. "fallback" marks a run whose operating point
+came from ngspice's transient fallback, whose figure is not the circuit's.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| function_typical, scan error (% of 10 nA) | ≤ 2 | 0.017 | | | met |
-| function, scan error (% of 10 nA) | ≤ 2 | 0.017 | not measured | not measured | open |
-| power (µW per channel) | ≤ 40 | 24.1 | | | met |
-| noise (pArms, 10 Hz to 10 kHz) | ≤ 20 | 12.4 | 10.6 (wrong operating point) | 16.0 | schematic only |
-| noise_typical, stretch (pArms) | ≤ 10 | 12.4 | | | missed |
-| bandwidth (kHz) | ≥ 12 | 21.4 | 190 (wrong operating point) | 31.3 | schematic only |
-| transimpedance, own row (MΩ) | 45 to 92 | 68.0 | 3.9e-5 | 46.2 | open |
-| nonlinearity (% of 10 nA) | ≤ 1 | 0.034 | 0.41 | 0.0055 | met |
-| we_deviation (mV) | ≤ 15 | 0.049 | 0.0089 | 0.106 | met |
-| we_deviation_vwe_range, own row (mV) | ≤ 15 | not measured | 0.047 | not measured | open |
-| crosstalk, stretch (dB at 10 kHz) | ≤ −45 | −90.1 | −84.3 | −96.1 | met on schematic |
-| stability_pixel (% overshoot) | ≤ 20 | 0.10 | 0.0013 | 0.028 | met |
-| stability_shared (% overshoot) | ≤ 20 | 1.3 | 1.4 | 3.0 | met |
-| stability_gain (% overshoot) | ≤ 20 | 0.19 | 0.53 | 0.0053 | met |
-| stability_tia (% overshoot) | ≤ 20 | 0.00003 | 0.00006 | 0.00016 | met |
-| stability_park (% overshoot) | ≤ 20 | 2.9 | 2.8 | 2.9 | met |
-| selftest (% error) | ≤ 5 | 0.33 (clean-clone CI run, same day) | not measured | not measured | open |
-| gain_sigma, offset (30 samples at tt) | 2 %, ±2 nA | not measured | | | open |
-| startup_current, startup_time, startup_hold | | not measured | not measured | not measured | open |
+| function_typical, scan error (% of 10 nA) | ≤ 2 | 0.022 | | | met |
+| function, scan error (% of 10 nA) | ≤ 2 | 0.022 | 0.33 | 0.0049 | met |
+| power (µW per channel, VDD and VDDD buffers) | ≤ 40 | 23.95 | | | met |
+| selftest (% error) | ≤ 5 | 0.014 | 0.085 | 0.0074 | met |
+| startup_current (µA) | ≥ 5 | 28.0 | 19.2 | 47.7 | met |
+| startup_time (µs) | ≤ 500 | 102.6 | 123.1 | 5377 | open at fast_hot |
+| startup_hold (mV) | ≤ 15 | 0.049 | 0.0078 | 0.105 | met |
+| startup_first_reading, own row (%) | ≤ 2 | 0.010 | 0.031 | 0.0048 | met |
+| noise (pArms, 10 Hz to 10 kHz) | ≤ 20 | 12.42 | 10.56 | fallback | open |
+| noise_typical, stretch (pArms) | ≤ 10 | 12.42 | | | missed |
+| bandwidth (kHz) | ≥ 12 | 21.43 | 15.64 | fallback | open |
+| transimpedance, own row (MΩ) | 45 to 92 | 68.01 | 90.41 | fallback | open |
+| nonlinearity (% of 10 nA) | ≤ 1 | 0.034 | stopped | fallback | open |
+| we_deviation (mV) | ≤ 15 | 0.049 | stopped | fallback | open |
+| we_deviation_vwe_range, own row (mV) | ≤ 15 | stopped | 0.047 | stopped | open |
+| gain_sigma, offset (30 samples at tt) | 2 %, ±2 nA | 8 of 30 samples | | | open |
+| crosstalk, stretch (dB at 10 kHz) | ≤ −45 | −90.1 | fallback | fallback | open |
+| stability, five loops (% overshoot, worst) | ≤ 20 | 2.92 | 2.85 | 3.04 | met, with a fallback point noted |
+| core: DRC, LVS, area (µm²), WE hold (mV) | 0, match, ≤ 80,000, ≤ 15 | clean, match, 72,868, 0.05 | | | met on the extracted core |
 | model, logic and flow rows | | not built | | | open |
 
-The chain at slow_cold converged only through ngspice's transient fallback to
-a wrong operating point, so its noise and bandwidth figures there are not the
-circuit's. The own row transimpedance catches it and stays open.
+The scan, self-test and start-up benches run chsel's gate-level netlist in
+Icarus inside ngspice's d_cosim and ramp both supplies from 0 V inside the
+transient, so none of them depends on a DC operating point. The readout
+benches still take one, and with the start-up branch that makes the
+operating point unique the readout at fast_hot and the mismatch samples
+fall back to the transient point. That is the main open item.
 
+![Core layout](doc/plots/core_layout.png)
 
 ## Pins
 
