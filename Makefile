@@ -8,11 +8,11 @@ export PDK_ROOT
 
 PYTHON  ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES   = ota_shared pixel gain_stage mux tia vref injector inv33
+LEAVES   = ota_shared pixel gain_stage mux tia vref injector inv33 lu_guard
 
 NETLISTS = $(LEAVES:%=build/spice/%.spice)
 
-.PHONY: all netlists sim check clean
+.PHONY: all netlists sim check clean crossings
 .SECONDARY:
 
 all: netlists build/spice/chsel.spice build/synth/chsel.vvp
@@ -45,6 +45,10 @@ clean:
 # ---------------------------------------------------------------------------
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+
+# Corner crossings, outside CI. The report is build/signoff/crossings/.
+crossings: all
+	signoff run benches/crossings.toml --out build/signoff/crossings
 
 sim: all
 	signoff sim signoff/maepix.toml scan --corner tt

@@ -50,12 +50,6 @@ def section(title):
     return f"\n{rule}* {title}\n{rule}"
 
 
-# The run starts from the operating point at zero input. KLU is selected
-# because the Sparse solver stopped these runs with 'timestep too small', and
-# no noise analysis runs here.
-RUN_NOTE = ".option klu\n"
-
-
 def readout_fixture(name, title, vwe, input_title, input_points):
     """Head of a deck on the readout alone: channel 0 on the TIA, channels 1
     to 3 parked, injectors off, and a PWL input current into we0."""
@@ -77,22 +71,36 @@ def readout_fixture(name, title, vwe, input_title, input_points):
     return text
 
 
-def dc_deck(levels):
-    name, vwe_levels, title = levels
-    text = readout_fixture(name, title, vwe_levels[0], "Electrodes, staircase input and load",
-                           s.dc_points())
+# Drain current of the gain stage's common-gate device, Ib2 less the
+# pixel's share. It is least at -10 nA, where it sets the class-A margin.
+MF2_CURRENT = "@n.xdut.xgain0.xmf2.nsg13_hv_nmos[ids]"
+
+
+def dc_deck(_):
+    text = readout_fixture("dc", "DC transfer of channel 0 over +/-10 nA", "1.2",
+                           "Electrodes, staircase input and load", s.dc_points())
     text += section("Run")
-    text += """* Each run starts from the operating point at zero input, because DC sweeps
-* of the readout fell back to transient operating points at most steps.
+    text += """* The run starts from the DC point at zero input and walks the input out
+* inside the transient, because the readout has no DC point at full scale.
 """
-    text += RUN_NOTE
-    text += ".control\n"
-    for index, vwe in enumerate(vwe_levels):
-        if index:
-            text += f"alter vwe_source dc = {vwe}\n"
-        text += f"tran 0.1u {fmt(s.dc_stop())} 0 1u\n"
-        text += f"wrdata dc_{vwe}.dat v(out) v(we0) v(vwe)\n"
-    text += ".endc\n.end\n"
+    text += f".control\nsave v(out) v(we0) v(vwe) {MF2_CURRENT}\n"
+    text += f"tran 0.1u {fmt(s.dc_stop())} 0 1u\n"
+    text += f"wrdata dc_1.2.dat v(out) v(we0) v(vwe) {MF2_CURRENT}\n.endc\n.end\n"
+    return text
+
+
+def dc_range_deck(_):
+    text = readout_fixture("dc_range", "DC transfer of channel 0 with VWE at both ends of its range",
+                           pwl(s.dc_range_vwe_points()), "Electrodes, two staircases and load",
+                           s.dc_range_input_points())
+    text += section("Run")
+    text += """* One transient from the DC point at VWE = 1.2 V and zero input. VWE moves
+* at 100 mV in 100 us to each end of its range, with the input at zero, and
+* the staircase runs at each end. A new operating point at VWE = 1.4 V would
+* not converge.
+"""
+    text += f".control\ntran 0.1u {fmt(s.dc_range_stop())} 0 1u\n"
+    text += "wrdata dc_range.dat v(out) v(we0) v(vwe)\n.endc\n.end\n"
     return text
 
 
@@ -104,16 +112,15 @@ def mismatch_deck(_):
     text += """* One sample of the mismatch models per run. The operating point is taken at
 * zero input, and the steps follow in a transient.
 """
-    text += RUN_NOTE
-    text += f".control\ntran 0.1u {fmt(s.mismatch_stop())} 0 1u\n"
-    text += "wrdata mismatch.dat v(out) v(xdut.vmid)\n.endc\n.end\n"
+    text += f".control\nsave v(out) v(xdut.vmid) {MF2_CURRENT}\n"
+    text += f"tran 0.1u {fmt(s.mismatch_stop())} 0 1u\n"
+    text += f"wrdata mismatch.dat v(out) v(xdut.vmid) {MF2_CURRENT}\n.endc\n.end\n"
     return text
 
 
 DECKS = {
-    "dc": (dc_deck, ("dc", ("1.2",), "DC transfer of channel 0 over +/-10 nA")),
-    "dc_range": (dc_deck, ("dc_range", ("1.1", "1.4"),
-                           "DC transfer of channel 0 with VWE at both ends of its range")),
+    "dc": (dc_deck, None),
+    "dc_range": (dc_range_deck, None),
     "mismatch": (mismatch_deck, None),
 }
 

@@ -36,22 +36,20 @@ rload out 0 1meg
 * Park buffer on its own, stepped at its input
 * ---------------------------------------------------------------------------
 * The cluster's vmid is an inner node behind a 2.5 Mohm divider, so a second
-* vref instance is stepped through 100 ohm at vmid. Its bias comes from a
-* kit-device mirror and its load is the park node of three idle channels.
+* vref instance is stepped through 100 ohm at vmid. Its bias of about 1 uA
+* comes from a resistor into a kit-device mirror, and its load is the park
+* node of three idle channels.
 vpark_step park_step 0 pwl(0 {vdd/2} 1500u {vdd/2} 1500.1u {vdd/2 + 0.01})
 rpark_step park_step park_in 100
 xpark vdd 0 park_in park_out park_bias vref
 cpark park_out 0 1p
-ipark_ref vdd park_ref 1u
+rpark_ref vdd park_ref 2.2meg
 xpark_ref park_ref  park_ref 0 0 sg13_hv_nmos w=2u l=2u
 xpark_out park_bias park_ref 0 0 sg13_hv_nmos w=2u l=2u
 
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
-* KLU is selected because the Sparse solver did not converge on the readout,
-* and no noise analysis runs here.
-.option klu
 .control
 tran 0.05u 1700u 0 0.5u
 wrdata stability.dat v(xdut.xcore.xpix0.drive) v(xdut.xcore.vc) v(xdut.xgain0.fg) v(out) v(park_out)

@@ -39,8 +39,10 @@ The supplies must come up in the order VDDD, then VDD, and rst_n must be
 held low until at least 500 µs (the start-up time) after VDD is within its
 range, because ready counts clocks from the release of rst_n and knows
 nothing of the analog supply. The switch controls are defined once VDDD is up
-and rst_n has been released. With VDD up before VDDD the level shifters draw
-up to 1.4 mA at 70 °C until VDDD arrives, so that order must be avoided.
+and rst_n has been released. With VDD up before VDDD, a detector on the VDD
+side (lu_guard) holds every channel parked and every injector off and cuts
+the supply of the level shifters until VDDD passes about 0.65 V, so the
+cluster then draws its normal idle current.
 
 3. Operation
 ============
@@ -60,33 +62,41 @@ the 100 fF injector gives 105 pA.
 ==========
 
 The table below gives the figures of the run named in the README (one
-`signoff run signoff/maepix.toml` on 2026-12-23, schematic with estimated
-wire loads). "fallback" marks a run whose operating point came from ngspice's
-transient fallback, so its figure is not the circuit's. The plots below come
-from the first cut's `signoff sim signoff/maepix.toml chain --corner tt` and
-scan run of 2026-12-22, whose tt figures agree with this run within 0.1 %.
+`signoff run signoff/maepix.toml` on 2026-12-23, with the core simulated as
+its extraction and the other blocks as schematics with estimated wire
+loads). The plots below come from the first cut's `signoff sim
+signoff/maepix.toml chain --corner tt` and scan run of 2026-12-22, on the
+schematic before the offset resize of the design notes (section 3.5), so
+they show the shape of the curves and not these figures.
 
 ==========================================  ==========  ==========  ==========
 Figure                                      tt          slow_cold   fast_hot
 ==========================================  ==========  ==========  ==========
-Transimpedance, channel 0 (MΩ)              68.01       90.41       fallback
--3 dB bandwidth (kHz)                       21.43       15.64       fallback
-Input noise, 10 Hz to 10 kHz (pArms)        12.42       10.56       fallback
-Nonlinearity over ±10 nA (% of 10 nA)       0.034       stopped     fallback
-Largest |WE - VWE| over ±10 nA (mV)         0.049       stopped     fallback
-Adjacent crosstalk at 10 kHz (dB)           -90.1       fallback    fallback
-Scan error through the mux (% of 10 nA)     0.022       0.33        0.0049
-Self-test error (%)                         0.014       0.085       0.0074
-Start-up supply current (µA)                28.0        19.2        47.7
-Start-up settling (µs)                      102.6       123.1       5377
-First reading after power-up (% of 10 nA)   0.010       0.031       0.0048
-Power per channel (µW)                      23.95
+Transimpedance, channel 0 (MΩ)              68.01       90.41       46.16
+-3 dB bandwidth (kHz)                       19.06       14.41       26.38
+Input noise, 10 Hz to 10 kHz (pArms)        9.75        8.49        12.08
+Nonlinearity over ±10 nA (% of 10 nA)       0.057       0.54        0.0033
+Largest |WE - VWE| over ±10 nA (mV)         0.054       0.0090      0.114
+Largest |WE - VWE|, VWE 1.1 and 1.4 V (mV)  0.070       0.048       0.129
+Mf2 current at -10 nA (nA)                  195.1       96.5        417.4
+Adjacent crosstalk at 10 kHz (dB)           -112.4      -87.4       -99.2
+Scan error through the mux (% of 10 nA)     0.027       0.40        0.0038
+Self-test error (%)                         0.024       0.062       0.033
+Start-up supply current (µA)                30.9        20.9        53.4
+Start-up settling (µs)                      219.0       255.7       187.6
+First reading after power-up (% of 10 nA)   0.0009      0.094       0.0031
+Power per channel (µW)                      26.38
 ==========================================  ==========  ==========  ==========
+
+Under mismatch at tt (30 fixed-seed samples, of which 29 gave figures; the
+DC point of sample 27 did not converge), the transimpedance spreads by
+0.56 % (sigma/mean), the input offset has a mean of -0.013 nA and a sigma
+of 0.405 nA, and Mf2's current at -10 nA keeps 77.5 nA at mean - 3 sigma.
+These rows stay open until every sample gives a figure.
 
 The power figure covers VDD and the output buffers and level shifters on
 VDDD. chsel itself runs in Icarus in these runs, so its own power is not
-included. The start-up settling at fast_hot comes from the case with VDD
-before VDDD, which the power-up order of section 2 excludes.
+included.
 
 .. image:: plots/chain_ac_tt.png
 
@@ -105,7 +115,7 @@ drawn by layout/core.tcl, DRC clean and LVS matched, from
 .. image:: plots/core_layout.png
 
 The input noise is dominated below 1 kHz by the flicker noise of the input
-sources of the pixel, and it misses the 10 pArms stretch goal at tt. Every
+sources of the pixel, and it meets the 10 pArms stretch goal at tt. Every
 open figure is listed with its reason in ``signoff/pending``.
 
 5. Changes from the published 0.5 µm design
@@ -132,4 +142,6 @@ class-AB TIA output                    drives 50 pF and 1 MΩ, so an outside acq
                                        read the cluster
 gain-stage sinks degenerated by rhigh  triode MOS degeneration gave 3.5 pArms of flicker noise
                                        at the input
+VDDD detector on the level shifters    the kit level shifter drew about 170 µA with VDDD absent
+                                       and left its control half on
 =====================================  ==========================================================

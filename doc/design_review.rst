@@ -237,3 +237,36 @@ failing cases found there, in the same form as above.
      - The figure covers VDD and the buffers and level shifters on VDDD, and
        says so. chsel's power from the flow's report is not built yet.
      - scan bench (power)
+   * - F5
+     - At fast_hot the pixel mirror could outrun Ib2 in the DC solve, and o1
+       went to the rail, where the solver lost the point.
+     - serious
+     - The pMOS clamp Mclamp holds o1 within about 0.8 V of VWE and is off
+       in normal operation.
+     - chain, dc and stability benches at fast_hot
+   * - F6
+     - The readout's DC point from a cold start failed gmin and source
+       stepping at some corners and samples, and the fallback is not the
+       circuit's point.
+     - serious
+     - Every readout bench powers up from 0 V in a transient first and
+       takes the node voltages at its end as .nodeset values, so its DC
+       point converges by Newton (maepix/settle.py).
+     - chain, dc, dc_range, mismatch, stability and crosstalk benches at
+       every corner and sample; a fallback fails the bench
+   * - F7
+     - With VDD up and VDDD absent each LevelUp drew about 170 uA and drove
+       its control half high, and the park buffer oscillated through the
+       half-on switches.
+     - serious
+     - lu_guard senses VDDD from the VDD side, opens a header in each
+       LevelUp supply and holds every control off until VDDD is present.
+     - startup bench (row startup_time) at three corners
+   * - F8
+     - The class-A margin of Ib2 at -10 nA against A times 10 nA and the
+       offset was not shown at any corner.
+     - minor
+     - Mf2's drain current at -10 nA is printed by the dc and mismatch
+       benches and held by the project rows class_a_margin and
+       class_a_margin_mismatch (at least 20 nA).
+     - dc bench at three corners; mismatch bench at tt

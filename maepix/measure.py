@@ -97,10 +97,12 @@ def overshoot_percent(time, value, step_time, settle_window=0.2):
     return max(0.0, 100.0 * float(excursion.max()))
 
 
-def settle_time(time, value, start, tolerance):
+def settle_time(time, value, start, tolerance, bound=False):
     """Time from start until value stays within tolerance (a share of the
     final value's magnitude) of its final value, the last sample. The value
-    must have settled before the last 5 % of the record."""
+    must have settled before the last 5 % of the record. With bound, a value
+    that has not settled reads as the whole record after start, a lower
+    bound of its settling time."""
     time, value = _check_xy(time, value)
     if start < time[0] or start > time[-1]:
         raise MeasureError("start lies outside the record")
@@ -113,6 +115,8 @@ def settle_time(time, value, start, tolerance):
         return 0.0
     last = outside[-1]
     if last + 1 >= len(time) or time[last + 1] > time[-1] - 0.05 * (time[-1] - start):
+        if bound:
+            return float(time[-1] - start)
         raise MeasureError("the record ends before the value settles")
     return float(time[last + 1] - start)
 

@@ -32,42 +32,69 @@ def we_deviation(sweep):
     return float(np.max(np.abs(sweep["we"] - sweep["vwe"])))
 
 
+def class_a_margin(sweep):
+    """Least drain current of the gain stage's Mf2 over the staircase (A)."""
+    return -m.worst(-float(current) for current in sweep["mf2"])
+
+
 def dc_figures(nominal):
-    """INL and WE deviation from the staircase at nominal VWE."""
+    """INL, WE deviation and class-A margin from the staircase at nominal VWE."""
     return {"inl_pct": m.inl_percent(nominal["scale"], nominal["out"], s.FULL_SCALE),
-            "we_dev_mv": 1e3 * we_deviation(nominal)}
+            "we_dev_mv": 1e3 * we_deviation(nominal),
+            "class_a_na": 1e9 * class_a_margin(nominal)}
 
 
-def dc_range_figures(low, high):
-    """Worst WE deviation with VWE at both ends of its range."""
-    return {"we_dev_range_mv": 1e3 * m.worst(we_deviation(sweep) for sweep in (low, high))}
+def dc_range_figures(sweeps):
+    """Worst WE deviation over the staircases at each end of the VWE range,
+    given as {VWE: staircase}."""
+    if sorted(sweeps) != sorted(s.DC_RANGE_LEVELS):
+        raise m.MeasureError("a staircase of the VWE range is missing")
+    figures = {f"we_dev_{vwe:.1f}_mv".replace(".", "v"): 1e3 * we_deviation(sweep)
+               for vwe, sweep in sweeps.items()}
+    figures["we_dev_range_mv"] = 1e3 * m.worst(we_deviation(sweep) for sweep in sweeps.values())
+    return figures
 
 
-def staircase(columns):
-    """{scale: current, out, we, vwe} read at the end of every step of the
-    DC staircase."""
+def staircase(columns, windows=None, stop=None):
+    """{scale: current, out, we, vwe and mf2 where recorded} read at the end
+    of every step of a DC staircase. windows holds (start, stop, current) and defaults to the dc
+    bench's own."""
+    windows = s.dc_windows() if windows is None else windows
+    stop = s.dc_stop() if stop is None else stop
     time = columns["scale"]
-    if time[-1] < s.dc_stop() * 0.999:
+    if time[-1] < stop * 0.999:
         raise m.MeasureError("the staircase record ends early")
-    rows = {"scale": [], "out": [], "we": [], "vwe": []}
-    for start, stop, current in s.dc_windows():
+    names = [name for name in ("out", "we", "vwe", "mf2") if name in columns]
+    rows = {"scale": [], **{name: [] for name in names}}
+    for start, end, current in windows:
         rows["scale"].append(current)
-        for name in ("out", "we", "vwe"):
-            rows[name].append(m.window_mean(time, columns[name], start, stop))
+        for name in names:
+            rows[name].append(m.window_mean(time, columns[name], start, end))
     return {name: np.array(values) for name, values in rows.items()}
 
 
-def _staircases(levels):
-    return [staircase(m.read_wrdata(_path(f"dc_{vwe}.dat"), ["out", "we", "vwe"])) for vwe in levels]
+def range_staircases(columns):
+    """{VWE: staircase} of the dc_range record, each checked to sit at its VWE."""
+    sweeps = {}
+    for vwe in s.DC_RANGE_LEVELS:
+        windows = [(start, stop, current) for level, start, stop, current in s.dc_range_windows()
+                   if level == vwe]
+        sweep = staircase(columns, windows, s.dc_range_stop())
+        if np.max(np.abs(sweep["vwe"] - vwe)) > 0.01:
+            raise m.MeasureError(f"VWE is not at {vwe} V during its staircase")
+        sweeps[vwe] = sweep
+    return sweeps
 
 
 def dc():
-    for name, value in dc_figures(*_staircases(["1.2"])).items():
+    sweep = staircase(m.read_wrdata(_path("dc_1.2.dat"), ["out", "we", "vwe", "mf2"]))
+    for name, value in dc_figures(sweep).items():
         _print(name, value)
 
 
 def dc_range():
-    for name, value in dc_range_figures(*_staircases(["1.1", "1.4"])).items():
+    columns = m.read_wrdata(_path("dc_range.dat"), ["out", "we", "vwe"])
+    for name, value in dc_range_figures(range_staircases(columns)).items():
         _print(name, value)
 
 
@@ -76,23 +103,26 @@ def dc_range():
 # ---------------------------------------------------------------------------
 
 def mismatch_figures(columns):
-    """DC transimpedance (ohm, positive) and input offset current (A) of one
-    sample. The offset is the input current that brings out to vmid."""
+    """DC transimpedance (ohm, positive), input offset current (A) and
+    class-A margin (A, Mf2's current at -10 nA) of one sample. The offset is
+    the input current that brings out to vmid."""
     time = columns["scale"]
     if time[-1] < s.mismatch_stop() * 0.999:
         raise m.MeasureError("the mismatch record ends early")
-    readings = {current: (m.window_mean(time, columns["out"], start, stop),
-                          m.window_mean(time, columns["vmid"], start, stop))
+    readings = {current: [m.window_mean(time, columns[name], start, stop)
+                          for name in ("out", "vmid", "mf2")]
                 for start, stop, current in s.mismatch_windows()}
     gain = m.transimpedance(readings[5e-9][0], readings[-5e-9][0], 5e-9, -5e-9)
-    out, vmid = readings[0.0]
-    return -gain, (out - vmid) / gain
+    out, vmid, _ = readings[0.0]
+    return -gain, (out - vmid) / gain, readings[-10e-9][2]
 
 
 def mismatch():
-    transimpedance, offset = mismatch_figures(m.read_wrdata(_path("mismatch.dat"), ["out", "vmid"]))
+    columns = m.read_wrdata(_path("mismatch.dat"), ["out", "vmid", "mf2"])
+    transimpedance, offset, margin = mismatch_figures(columns)
     _print("transimpedance_mohm", transimpedance / 1e6)
     _print("offset_na", offset * 1e9)
+    _print("class_a_na", margin * 1e9)
 
 
 # ---------------------------------------------------------------------------

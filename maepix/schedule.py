@@ -165,13 +165,68 @@ def dc_stop():
     return DC_FIRST + (len(DC_LEVELS) - 1) * DC_STEP
 
 
+# The VWE range bench starts from the DC point at VWE = 1.2 V and zero input,
+# moves VWE at the command-step limit of 100 mV in 100 us, and runs the
+# staircase once at each end of the range. The input returns to zero while
+# VWE moves.
+DC_RANGE_START = 1.2
+DC_RANGE_LEVELS = (1.1, 1.4)
+DC_RANGE_SLEW = 1e3
+DC_RANGE_SETTLE = 20e-6
+
+
+def dc_range_segments():
+    """(VWE, start) of each staircase, after VWE has reached its level."""
+    segments = []
+    level, time = DC_RANGE_START, 0.0
+    for target in DC_RANGE_LEVELS:
+        time += DC_RANGE_SETTLE + abs(target - level) / DC_RANGE_SLEW + DC_RANGE_SETTLE
+        segments.append((target, time))
+        level, time = target, time + dc_stop() + INPUT_EDGE
+    return segments
+
+
+def dc_range_vwe_points():
+    """(time, VWE) corners of the VWE source."""
+    points = [(0.0, DC_RANGE_START)]
+    level = DC_RANGE_START
+    for target, start in dc_range_segments():
+        move = start - DC_RANGE_SETTLE
+        points += [(move - abs(target - level) / DC_RANGE_SLEW, level), (move, target)]
+        level = target
+    return points
+
+
+def dc_range_input_points():
+    """(time, current) corners of the input: one staircase on each segment,
+    back to zero after each."""
+    points = [(0.0, 0.0)]
+    for _, start in dc_range_segments():
+        points += [(start + time, current) for time, current in dc_points()[1:]]
+        end = start + dc_stop()
+        points += [(end, DC_LEVELS[-1]), (end + INPUT_EDGE, 0.0)]
+    return points
+
+
+def dc_range_windows():
+    """(VWE, start, stop, current) of each reading of both staircases."""
+    return [(vwe, start + first, start + last, current)
+            for vwe, start in dc_range_segments()
+            for first, last, current in dc_windows()]
+
+
+def dc_range_stop():
+    return dc_range_segments()[-1][1] + dc_stop() + INPUT_EDGE
+
+
 # ---------------------------------------------------------------------------
 # Mismatch
 # ---------------------------------------------------------------------------
 
-# Channel 0 at +5 nA, -5 nA and zero, each held for 45 us and read over its
-# last 3 us.
-MISMATCH_STEPS = ((20e-6, 5e-9), (65e-6, -5e-9), (110e-6, 0.0))
+# Channel 0 at +5 nA, -5 nA, zero and -10 nA, each held for 45 us and read
+# over its last 3 us. The last step reads the class-A margin of the gain
+# stage.
+MISMATCH_STEPS = ((20e-6, 5e-9), (65e-6, -5e-9), (110e-6, 0.0), (155e-6, -10e-9))
 MISMATCH_HOLD = 45e-6
 
 

@@ -53,6 +53,15 @@ def deck_text(name, header, netlist, work, params=None):
         os.symlink(image, place)
         return f"{match.group(1)}./chsel_image{match.group(3)}"
 
+    # A level that the tool hands over among the cells (the drawn core)
+    # is taken from there, as the tool does for plain decks.
+    try:
+        with open(netlist) as handle:
+            cells = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I))
+    except OSError as error:
+        raise m.MeasureError(f"{name}: {error}") from error
+    body = re.sub(r"^\.include \$ROOT/spice/(\w+)\.spice\n",
+                  lambda match: "" if match.group(1) in cells else match.group(0), body, flags=re.M)
     body = IMAGE.sub(link, body).replace("$ROOT", ROOT)
     if params:
         lines = "".join(f".param {key}={value}\n" for key, value in params.items())
@@ -107,18 +116,26 @@ def run_decks(names, params=None):
     return {name: future.result() for name, future in futures.items()}
 
 
-def printed_value(path, name):
-    """A value that a deck echoed as 'name = number' into its log."""
-    with open(path) as handle:
-        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", handle.read(), re.M)
+def echoed_value(text, name, where):
+    """The finite value that a deck echoed exactly once as 'name = number'."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
     if len(found) != 1:
-        raise m.MeasureError(f"{path}: {name} is printed {len(found)} times")
+        raise m.MeasureError(f"{where}: {name} is printed {len(found)} times")
     try:
         value = float(found[0])
     except ValueError as error:
-        raise m.MeasureError(f"{path}: {name} = {found[0]}") from error
-    if not np.isfinite(value) or value <= 0:
-        raise m.MeasureError(f"{path}: {name} = {found[0]}")
+        raise m.MeasureError(f"{where}: {name} = {found[0]}") from error
+    if not np.isfinite(value):
+        raise m.MeasureError(f"{where}: {name} = {found[0]}")
+    return value
+
+
+def printed_value(path, name):
+    """A positive value that a deck echoed as 'name = number' into its log."""
+    with open(path) as handle:
+        value = echoed_value(handle.read(), name, path)
+    if value <= 0:
+        raise m.MeasureError(f"{path}: {name} = {value}")
     return value
 
 
@@ -267,7 +284,9 @@ def startup_case(columns, supplies_up):
     vdd = columns["vdd"][keep]
     t90 = m.crossing_time(time, vdd, 0.9 * vdd.max(), rising=True)
     idle = float(np.interp(check, time, current))
-    settle = m.settle_time(time, current, t90, 0.02)
+    # A current that never settles reads as the whole 2 ms after t90, a
+    # lower bound above the limit, so the run still prints its WE figure.
+    settle = m.settle_time(time, current, t90, 0.02, bound=True)
     deviation = m.worst(abs(float(np.interp(check, time, columns[f"we{k}"][keep]))
                             - float(np.interp(check, time, columns["vwe"][keep])))
                         for k in range(4))

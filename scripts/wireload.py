@@ -31,11 +31,22 @@ def device_nodes(line):
     raise ValueError(f"unexpected device line: {line}")
 
 
+def logical_lines(text):
+    """Lines of a netlist with every '+' continuation joined to its line."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    return lines
+
+
 def add_loads(text):
     out = []
     ports = []
     counts = {}
-    for raw in text.splitlines():
+    for raw in logical_lines(text):
         line = raw.strip()
         low = line.lower()
         if low.startswith(".subckt"):

@@ -43,14 +43,27 @@ xbuf_ready  ready  a_ready  vddd vss sg13g2_buf_1
 * ---------------------------------------------------------------------------
 * One LevelUp per control and a 3.3 V inverter for its complement, so a
 * pair can never disagree while VDDD is low.
-xlu_on0  vddd vdd vss on0  on_h0  sg13g2_LevelUp
-xlu_on1  vddd vdd vss on1  on_h1  sg13g2_LevelUp
-xlu_on2  vddd vdd vss on2  on_h2  sg13g2_LevelUp
-xlu_on3  vddd vdd vss on3  on_h3  sg13g2_LevelUp
-xlu_inj0 vddd vdd vss inj0 inj_h0 sg13g2_LevelUp
-xlu_inj1 vddd vdd vss inj1 inj_h1 sg13g2_LevelUp
-xlu_inj2 vddd vdd vss inj2 inj_h2 sg13g2_LevelUp
-xlu_inj3 vddd vdd vss inj3 inj_h3 sg13g2_LevelUp
+*
+* Each LevelUp takes its iovdd through a header in lu_guard. While VDDD is
+* absent both inputs of its latch are at 0 V, lvld_n floats to about 1.5 V
+* and the output inverter conducts (about 170 uA each at fast_hot) with the
+* control half high. lu_guard senses VDDD from the VDD side: below about
+* 0.65 V it opens the headers and holds on_h and inj_h low (channel parked,
+* injector off), so on_l and inj_l are high. Above it the shifters run as
+* before. Design notes 2.6.
+xlu_on0  vddd vlu_on0  vss on0  on_h0  sg13g2_LevelUp
+xlu_on1  vddd vlu_on1  vss on1  on_h1  sg13g2_LevelUp
+xlu_on2  vddd vlu_on2  vss on2  on_h2  sg13g2_LevelUp
+xlu_on3  vddd vlu_on3  vss on3  on_h3  sg13g2_LevelUp
+xlu_inj0 vddd vlu_inj0 vss inj0 inj_h0 sg13g2_LevelUp
+xlu_inj1 vddd vlu_inj1 vss inj1 inj_h1 sg13g2_LevelUp
+xlu_inj2 vddd vlu_inj2 vss inj2 inj_h2 sg13g2_LevelUp
+xlu_inj3 vddd vlu_inj3 vss inj3 inj_h3 sg13g2_LevelUp
+
+* Ports: vlu0 to vlu7, then the held outputs out0 to out7, on first.
+xguard vdd vss vddd vlu_on0 vlu_on1 vlu_on2 vlu_on3
++ vlu_inj0 vlu_inj1 vlu_inj2 vlu_inj3
++ on_h0 on_h1 on_h2 on_h3 inj_h0 inj_h1 inj_h2 inj_h3 lu_guard
 
 xinv_on0  vdd vss on_h0  on_l0  inv33
 xinv_on1  vdd vss on_h1  on_l1  inv33

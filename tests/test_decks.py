@@ -138,7 +138,9 @@ def test_chsel_cells_are_listed():
     assert not any(re.match(r"sg13g2_(dfrbpq|a21o|nor|nand|xor)", cell) for cell in simulated)
     with open(os.path.join(ROOT, "signoff", "maepix.toml"), "rb") as handle:
         config = tomllib.load(handle)
-    assert set(config["library"]["cells"]) == simulated
+    # the drawn core stands for its pixels and ota_shared
+    listed = (simulated - {"pixel", "ota_shared"}) | {"core"}
+    assert set(config["library"]["cells"]) == listed
     benches = {bench["name"]: bench for bench in config["bench"]}
     for name in ("scan", "selftest", "startup"):
-        assert set(benches[name]["cell"]) == simulated, name
+        assert set(benches[name]["cell"]) == listed, name

@@ -114,6 +114,11 @@ def test_settle_time_rejects_unsettled():
     value = np.where(time < 0.99e-3, 1.0, 2.0)
     with pytest.raises(m.MeasureError):
         m.settle_time(time, value, 0.0, 0.02)
+    # as a bound, the whole record after the start
+    assert m.settle_time(time, value, 0.2e-3, 0.02, bound=True) == pytest.approx(0.8e-3)
+    settled = 20e-6 * (1 + np.exp(-time / 50e-6))
+    assert m.settle_time(time, settled, 0.0, 0.02, bound=True) == pytest.approx(
+        m.settle_time(time, settled, 0.0, 0.02))
 
 
 def test_crossing_sense():
@@ -167,15 +172,50 @@ def test_dc_figures_worst_of_both_ends():
 
     def sweep(offset):
         return {"scale": current, "out": 1.65 - 68e6 * current,
-                "we": 1.2 + offset + 0 * current, "vwe": np.full_like(current, 1.2)}
+                "we": 1.2 + offset + 0 * current, "vwe": np.full_like(current, 1.2),
+                "mf2": 195e-9 + 10 * current}
 
     nominal = post.dc_figures(sweep(0.002))
-    first = post.dc_range_figures(sweep(0.004), sweep(-0.009))
-    second = post.dc_range_figures(sweep(-0.009), sweep(0.004))
+    first = post.dc_range_figures({1.1: sweep(0.004), 1.4: sweep(-0.009)})
+    second = post.dc_range_figures({1.1: sweep(-0.009), 1.4: sweep(0.004)})
     assert nominal["we_dev_mv"] == pytest.approx(2)
     assert first["we_dev_range_mv"] == pytest.approx(9)
     assert second["we_dev_range_mv"] == pytest.approx(9)
+    assert first["we_dev_1v1_mv"] == pytest.approx(4)
+    assert second["we_dev_1v4_mv"] == pytest.approx(4)
     assert nominal["inl_pct"] < 1e-9
+    # Mf2 carries Ib2 less A times the input: least at -10 nA
+    assert nominal["class_a_na"] == pytest.approx(95)
+    with pytest.raises(m.MeasureError):
+        post.dc_range_figures({1.1: sweep(0.004)})
+
+
+def test_class_a_margin_takes_the_least_current():
+    rising = {"mf2": np.array([95e-9, 150e-9, 295e-9])}
+    falling = {"mf2": np.array([295e-9, 150e-9, 95e-9])}
+    assert post.class_a_margin(rising) == pytest.approx(95e-9)
+    assert post.class_a_margin(falling) == pytest.approx(95e-9)
+    with pytest.raises(m.MeasureError):
+        post.class_a_margin({"mf2": np.array([])})
+
+
+def test_range_staircases_read_each_end():
+    time = np.arange(0, s.dc_range_stop() + 1e-6, 0.5e-6)
+    current = np.interp(time, *zip(*s.dc_range_input_points()))
+    vwe = np.interp(time, *zip(*s.dc_range_vwe_points()))
+    columns = {"scale": time, "out": 1.65 - 68e6 * current, "we": vwe + 0.003 * (vwe > 1.3),
+               "vwe": vwe}
+    sweeps = post.range_staircases(columns)
+    assert sorted(sweeps) == sorted(s.DC_RANGE_LEVELS)
+    for vwe_level, sweep in sweeps.items():
+        assert list(sweep["scale"]) == s.DC_LEVELS
+        assert sweep["vwe"] == pytest.approx(vwe_level, abs=1e-9)
+    figures = post.dc_range_figures(sweeps)
+    assert figures["we_dev_1v4_mv"] == pytest.approx(3)
+    assert figures["we_dev_1v1_mv"] == pytest.approx(0, abs=1e-9)
+    # VWE stuck at its start is caught
+    with pytest.raises(m.MeasureError):
+        post.range_staircases({**columns, "vwe": np.full_like(time, 1.2)})
 
 
 def test_post_needs_signoff_dir(monkeypatch, capsys):
@@ -223,7 +263,9 @@ def test_mismatch_offset_sign_and_gain(offset):
     for start, level in s.MISMATCH_STEPS:
         current[time >= start] = level
     vmid = np.full_like(time, 1.65)
-    columns = {"scale": time, "out": vmid - 68e6 * (current + offset), "vmid": vmid}
-    transimpedance, measured = post.mismatch_figures(columns)
+    columns = {"scale": time, "out": vmid - 68e6 * (current + offset), "vmid": vmid,
+               "mf2": 195e-9 + 10 * current}
+    transimpedance, measured, margin = post.mismatch_figures(columns)
     assert transimpedance == pytest.approx(68e6, rel=1e-3)
     assert measured == pytest.approx(offset, rel=1e-3)
+    assert margin == pytest.approx(95e-9, rel=1e-3)

@@ -247,17 +247,25 @@ def test_deck_text_links_image(tmp_path, monkeypatch):
     (root / "benches").mkdir(parents=True)
     (root / "build" / "synth").mkdir(parents=True)
     (root / "benches" / "d.sp").write_text(
-        '* d.sp  title\n.include $ROOT/spice/cluster.spice\n'
+        '* d.sp  title\n.include $ROOT/spice/core.spice\n.include $ROOT/spice/cluster.spice\n'
         '.model chsel_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/synth/chsel.vvp"]\n'
         '.param ramp_top=1.05\n.control\ntran 1u 2u\n.endc\n.end\n')
     work = tmp_path / "work"
     work.mkdir()
+    cells = tmp_path / "c.spice"
     monkeypatch.setattr(segments, "ROOT", str(root))
-    with pytest.raises(m.MeasureError):
-        segments.deck_text("d", "h.spice", "c.spice", str(work))
     (root / "build" / "synth" / "chsel.vvp").write_text("image")
-    text = segments.deck_text("d", "h.spice", "c.spice", str(work), {"ramp_top": "1.02"})
-    assert text.split("\n")[:3] == ["* d.sp  title", ".include h.spice", ".include c.spice"]
+    with pytest.raises(m.MeasureError):
+        segments.deck_text("d", "h.spice", str(cells), str(work))
+    cells.write_text("* cells\n.subckt core vdd vss\n.ends core\n")
+    (root / "build" / "synth" / "chsel.vvp").unlink()
+    with pytest.raises(m.MeasureError):
+        segments.deck_text("d", "h.spice", str(cells), str(work))
+    (root / "build" / "synth" / "chsel.vvp").write_text("image")
+    text = segments.deck_text("d", "h.spice", str(cells), str(work), {"ramp_top": "1.02"})
+    assert text.split("\n")[:3] == ["* d.sp  title", ".include h.spice", f".include {cells}"]
+    # the drawn core comes with the cells, so the deck's own level is dropped
+    assert "spice/core.spice" not in text
     assert 'sim_args=["./chsel_image"]' in text
     assert os.path.realpath(work / "chsel_image") == str(root / "build" / "synth" / "chsel.vvp")
     assert f".include {root}/spice/cluster.spice" in text

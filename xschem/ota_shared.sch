@@ -129,12 +129,13 @@ C {lab_pin.sym} 620 -170 0 1 {name=l59 lab=ngate}
 C {lab_pin.sym} 620 -200 0 1 {name=l60 lab=vdd}
 T {injects into ngate while start is low} 710 -224 0 0 0.2 0.2 {}
 T {Ib1 sink replica} 1800 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -800 0 0 {name=Mfeed_sink l=10u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -800 0 0 {name=Mfeed_sink l=10u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -830 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1780 -800 0 0 {name=l62 lab=pgate}
 C {lab_pin.sym} 1820 -770 0 1 {name=l63 lab=vsn}
 C {lab_pin.sym} 1820 -800 0 1 {name=l64 lab=vdd}
-T {80 nA into the sink replica} 1910 -824 0 0 0.2 0.2 {}
+T {0.8 unit, Ib1 about 38 nA into the sink
+replica. The pixel offset scales with Ib1} 1910 -824 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -660 0 0 {name=Mrcasc l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -690 0 1 {name=l65 lab=vsn}
 C {lab_pin.sym} 1780 -660 0 0 {name=l66 lab=vsn}
@@ -148,42 +149,43 @@ C {lab_pin.sym} 1820 -530 0 1 {name=l71 lab=rep_src}
 C {lab_pin.sym} 1820 -560 0 1 {name=l72 lab=vss}
 T {replica of the pixel Ib1 sink; vsn is its
 gate} 1910 -584 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -460 0 0 {name=Mrdeg1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {same stack as in the pixel sinks} 1910 -484 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -460 0 0 {name=Mrdeg1 l=10u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -490 0 1 {name=l73 lab=rep_src}
 C {lab_pin.sym} 1780 -460 0 0 {name=l74 lab=vsn}
 C {lab_pin.sym} 1820 -430 0 1 {name=l75 lab=rep_deg1}
 C {lab_pin.sym} 1820 -460 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -360 0 0 {name=Mrdeg2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -360 0 0 {name=Mrdeg2 l=10u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -390 0 1 {name=l77 lab=rep_deg1}
 C {lab_pin.sym} 1780 -360 0 0 {name=l78 lab=vsn}
 C {lab_pin.sym} 1820 -330 0 1 {name=l79 lab=rep_deg2}
 C {lab_pin.sym} 1820 -360 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -260 0 0 {name=Mrdeg3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -260 0 0 {name=Mrdeg3 l=10u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -290 0 1 {name=l81 lab=rep_deg2}
 C {lab_pin.sym} 1780 -260 0 0 {name=l82 lab=vsn}
 C {lab_pin.sym} 1820 -230 0 1 {name=l83 lab=rep_deg3}
 C {lab_pin.sym} 1820 -260 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -160 0 0 {name=Mrdeg4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -160 0 0 {name=Mrdeg4 l=10u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -190 0 1 {name=l85 lab=rep_deg3}
 C {lab_pin.sym} 1780 -160 0 0 {name=l86 lab=vsn}
 C {lab_pin.sym} 1820 -130 0 1 {name=l87 lab=rep_deg4}
 C {lab_pin.sym} 1820 -160 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -60 0 0 {name=Mrdeg5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -60 0 0 {name=Mrdeg5 l=10u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -90 0 1 {name=l89 lab=rep_deg4}
 C {lab_pin.sym} 1780 -60 0 0 {name=l90 lab=vsn}
 C {lab_pin.sym} 1820 -30 0 1 {name=l91 lab=rep_deg5}
 C {lab_pin.sym} 1820 -60 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 40 0 0 {name=Mrdeg6 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 40 0 0 {name=Mrdeg6 l=10u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 10 0 1 {name=l93 lab=rep_deg5}
 C {lab_pin.sym} 1780 40 0 0 {name=l94 lab=vsn}
 C {lab_pin.sym} 1820 70 0 1 {name=l95 lab=rep_deg6}
 C {lab_pin.sym} 1820 40 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 140 0 0 {name=Mrdeg7 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 140 0 0 {name=Mrdeg7 l=10u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 110 0 1 {name=l97 lab=rep_deg6}
 C {lab_pin.sym} 1780 140 0 0 {name=l98 lab=vsn}
 C {lab_pin.sym} 1820 170 0 1 {name=l99 lab=rep_deg7}
 C {lab_pin.sym} 1820 140 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 240 0 0 {name=Mrdeg8 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 240 0 0 {name=Mrdeg8 l=10u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 210 0 1 {name=l101 lab=rep_deg7}
 C {lab_pin.sym} 1780 240 0 0 {name=l102 lab=vsn}
 C {lab_pin.sym} 1820 270 0 1 {name=l103 lab=vss}

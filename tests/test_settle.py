@@ -1,0 +1,122 @@
+# ---------------------------------------------------------------------------
+# test_settle.py  power-up state and nodeset of the readout benches
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from maepix import measure as m
+from maepix import settle
+
+DECK = """* deck
+vdd vdd 0 {vdd}
+i_in0 0 we0 dc 0 ac 1
+.control
+ac dec 40 10 1meg
+echo "rt_mohm = 68"
+.endc
+.end
+"""
+
+RAW = """Title: * run at tt
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(out)\tvoltage
+\t2\tv(n.xdut.xmf.nsg13_hv_nmos#bi)\tvoltage
+\t3\tv(xdut.xcore.vc)\tvoltage
+Values:
+ 0\t3.0e-04
+\t1.60
+\t0.10
+\t0.50
+ 1\t3.1e-04
+\t1.65
+\t0.20
+\t0.55
+"""
+
+
+def test_power_up_replaces_supply_and_analyses():
+    text = settle.power_up_text(DECK)
+    assert "vdd vdd 0 pwl(0 0 10u {vdd})" in text
+    assert "vdd vdd 0 {vdd}\n" not in text
+    assert "tran 1u 310u 300u 1u uic" in text
+    assert ".option method=trap reltol=1e-4" in text
+    assert ".option method=gear reltol=1e-6" in settle.power_up_text(DECK, "gear", "1e-6")
+    assert "ac dec" not in text
+    assert "i_in0 0 we0 dc 0 ac 1" in text
+
+
+@pytest.mark.parametrize("deck", [DECK.replace("vdd vdd 0 {vdd}", "vdd vdd 0 3.3"),
+                                  DECK.replace(".control", "").replace(".endc", ""),
+                                  DECK + ".control\nop\n.endc\n"])
+def test_power_up_needs_one_supply_and_one_control(deck):
+    with pytest.raises(m.MeasureError):
+        settle.power_up_text(deck)
+
+
+def test_raw_gives_the_last_point(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW)
+    state = settle.read_raw(str(path))
+    assert state["v(out)"] == pytest.approx(1.65)
+    assert state["v(xdut.xcore.vc)"] == pytest.approx(0.55)
+    assert state["time"] == pytest.approx(3.1e-4)
+
+
+@pytest.mark.parametrize("text", ["", RAW.replace("No. Points: 2", "No. Points: 3"),
+                                  RAW.replace("\t0.55", "\tnone"), RAW.replace("Values:", "")])
+def test_raw_garbled_fails(tmp_path, text):
+    path = tmp_path / "state.raw"
+    path.write_text(text)
+    with pytest.raises(m.MeasureError):
+        settle.read_raw(str(path))
+
+
+def test_raw_missing_fails(tmp_path):
+    with pytest.raises(m.MeasureError):
+        settle.read_raw(str(tmp_path / "none.raw"))
+
+
+def test_nodeset_keeps_circuit_nodes_only():
+    lines = settle.nodeset_lines({"time": 3.1e-4, "v(out)": 1.65, "v(n.x.m#bi)": 0.2,
+                                  "i(vdd)": -2e-5, "v(xdut.xcore.vc)": 0.55})
+    assert lines == ".nodeset v(out)=1.65\n.nodeset v(xdut.xcore.vc)=0.55\n"
+    with pytest.raises(m.MeasureError):
+        settle.nodeset_lines({"time": 0.0, "i(vdd)": 1e-6})
+
+
+def test_echoed_figures_once(capsys):
+    settle.echoed("rt_mohm = 68.0064\nbw_khz = 21.43\n", ["bw_khz", "rt_mohm"])
+    assert capsys.readouterr().out == "bw_khz = 21.43\nrt_mohm = 68.0064\n"
+    for output in ("rt_mohm = 68\nrt_mohm = 69\n", "bw_khz = 21\n", "rt_mohm = nan-ish\n", "rt_mohm = nan\n"):
+        with pytest.raises(m.MeasureError):
+            settle.echoed(output, ["rt_mohm"])
+
+
+def test_pwl_sources_rest_at_their_start():
+    deck = ("vwe_source vwe_source 0 pwl(\n+ 0 1.2 2e-05 1.2 0.00012 1.1 )\n"
+            "i_in0 0 we0 pwl(0 0 2e-05 0 2.1e-05 -1e-08)\n"
+            "vpark_step park_step 0 pwl(0 {vdd/2} 1500u {vdd/2 + 0.01})\n"
+            "rvwe vwe_source vwe 1k\n")
+    held = settle.held_sources(deck)
+    assert held.split("\n")[:4] == ["vwe_source vwe_source 0 dc 1.2", "i_in0 0 we0 dc 0",
+                                    "vpark_step park_step 0 dc {vdd/2}", "rvwe vwe_source vwe 1k"]
+    with pytest.raises(m.MeasureError):
+        settle.held_sources("i_in0 0 we0 pwl(0 0 1u 1n) pwl(0 0 1u 2n)\n")
+
+
+def test_probes_of_a_drawn_core_are_flat(tmp_path):
+    deck = "wrdata s.dat v(xdut.xcore.xpix0.drive) v(xdut.xcore.vc) v(xdut.xgain0.fg)\n"
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(".subckt core vdd vss\n.ends core\n.subckt gain_stage vdd vss\n.ends\n")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt pixel vdd vss\n.ends\n.subckt ota_shared vdd\n.ends\n")
+    assert settle.flat_core_names(deck, str(drawn)) == \
+        "wrdata s.dat v(xdut.xcore.xpix0_drive) v(xdut.xcore.vc) v(xdut.xgain0.fg)\n"
+    assert settle.flat_core_names(deck, str(schematic)) == deck
+    with pytest.raises(m.MeasureError):
+        settle.flat_core_names(deck, str(tmp_path / "none.spice"))

@@ -17,48 +17,54 @@ cells sequences the mux and tells when a reading is valid.
   [injector k]   [ota_shared : half, rhigh bias, start-up]          vmid ┘
          │                                    [vref: vdd/2 divider, park buffer]
  ramp ───┘
- clk rst_n en st sel[1:0] ─[chsel]─ on[3:0] inj[3:0] ─[LevelUp, inv33]─ 3.3 V switch controls
+ clk rst_n en st sel[1:0] ─[chsel]─ on[3:0] inj[3:0] ─[LevelUp, inv33, lu_guard]─ 3.3 V switch controls
 ```
 
 ## Results
 
 The figures below come from one run of `signoff run signoff/maepix.toml` on
-2026-12-23 in the work tree of this revision, on the schematic with
-estimated wire loads, at the corners tt, slow_cold and fast_hot. The core
-layout figures come from `signoff run signoff/core.toml` of the same day,
-on the extracted core. Rows not met or not measured are listed with their
-reasons in `signoff/pending`. "fallback" marks a run whose operating point
-came from ngspice's transient fallback, whose figure is not the circuit's.
+2026-12-23 in the work tree of this revision, at the corners tt, slow_cold
+and fast_hot. The core (four pixels and ota_shared) is simulated as its
+Magic extraction from layout/core.tcl; gain_stage, mux, tia, vref, injector,
+lu_guard and inv33 are schematics with estimated wire loads. The core layout
+figures come from `signoff run signoff/core.toml` of the same day. Rows not
+met or not built are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| function_typical, scan error (% of 10 nA) | ≤ 2 | 0.022 | | | met |
-| function, scan error (% of 10 nA) | ≤ 2 | 0.022 | 0.33 | 0.0049 | met |
-| power (µW per channel, VDD and VDDD buffers) | ≤ 40 | 23.95 | | | met |
-| selftest (% error) | ≤ 5 | 0.014 | 0.085 | 0.0074 | met |
-| startup_current (µA) | ≥ 5 | 28.0 | 19.2 | 47.7 | met |
-| startup_time (µs) | ≤ 500 | 102.6 | 123.1 | 5377 | open at fast_hot |
-| startup_hold (mV) | ≤ 15 | 0.049 | 0.0078 | 0.105 | met |
-| startup_first_reading, own row (%) | ≤ 2 | 0.010 | 0.031 | 0.0048 | met |
-| noise (pArms, 10 Hz to 10 kHz) | ≤ 20 | 12.42 | 10.56 | fallback | open |
-| noise_typical, stretch (pArms) | ≤ 10 | 12.42 | | | missed |
-| bandwidth (kHz) | ≥ 12 | 21.43 | 15.64 | fallback | open |
-| transimpedance, own row (MΩ) | 45 to 92 | 68.01 | 90.41 | fallback | open |
-| nonlinearity (% of 10 nA) | ≤ 1 | 0.034 | stopped | fallback | open |
-| we_deviation (mV) | ≤ 15 | 0.049 | stopped | fallback | open |
-| we_deviation_vwe_range, own row (mV) | ≤ 15 | stopped | 0.047 | stopped | open |
-| gain_sigma, offset (30 samples at tt) | 2 %, ±2 nA | 8 of 30 samples | | | open |
-| crosstalk, stretch (dB at 10 kHz) | ≤ −45 | −90.1 | fallback | fallback | open |
-| stability, five loops (% overshoot, worst) | ≤ 20 | 2.92 | 2.85 | 3.04 | met, with a fallback point noted |
-| core: DRC, LVS, area (µm²), WE hold (mV) | 0, match, ≤ 80,000, ≤ 15 | clean, match, 72,868, 0.05 | | | met on the extracted core |
+| function_typical, scan error (% of 10 nA) | ≤ 2 | 0.027 | | | met |
+| function, scan error (% of 10 nA) | ≤ 2 | 0.027 | 0.40 | 0.0038 | met |
+| power (µW per channel, VDD and VDDD buffers) | ≤ 40 | 26.38 | | | met |
+| selftest (% error) | ≤ 5 | 0.024 | 0.062 | 0.033 | met |
+| startup_current (µA) | ≥ 5 | 30.9 | 20.9 | 53.4 | met |
+| startup_time (µs) | ≤ 500 | 219.0 | 255.7 | 187.6 | met |
+| startup_hold (mV) | ≤ 15 | 0.052 | 0.0072 | 0.113 | met |
+| startup_first_reading, own row (%) | ≤ 2 | 0.0009 | 0.094 | 0.0031 | met |
+| noise (pArms, 10 Hz to 10 kHz) | ≤ 20 | 9.75 | 8.49 | 12.08 | met |
+| noise_typical, stretch (pArms) | ≤ 10 | 9.75 | | | met |
+| bandwidth (kHz) | ≥ 12 | 19.06 | 14.41 | 26.38 | met |
+| transimpedance, own row (MΩ) | 45 to 92 | 68.01 | 90.41 | 46.16 | met |
+| nonlinearity (% of 10 nA) | ≤ 1 | 0.057 | 0.54 | 0.0033 | met |
+| we_deviation (mV) | ≤ 15 | 0.054 | 0.0090 | 0.114 | met |
+| we_deviation_vwe_range, own row (mV) | ≤ 15 | 0.070 | 0.048 | 0.129 | met |
+| class_a_margin, own row (nA) | ≥ 20 | 195.1 | 96.5 | 417.4 | met |
+| gain_sigma (σ/mean, 30 samples at tt) | ≤ 0.02 | 0.0056 on 29 | | | open, sample 27 has no DC point |
+| offset (nA, mean ∓ 3σ, 30 samples at tt) | ±2 | −1.23 to 1.20 on 29 | | | open, as above |
+| class_a_margin_mismatch, own row (nA, mean − 3σ) | ≥ 20 | 77.5 on 29 | | | open, as above |
+| crosstalk, stretch (dB at 10 kHz) | ≤ −45 | −112.4 | −87.4 | −99.2 | met |
+| stability, five loops (% overshoot, worst) | ≤ 20 | 3.47 | 2.86 | 5.81 | met |
+| core: DRC, LVS, area (µm²), WE hold (mV) | 0, match, ≤ 80,000, ≤ 15 | clean, match, 72,868, 0.114 worst | | | met on the extracted core |
 | model, logic and flow rows | | not built | | | open |
 
-The scan, self-test and start-up benches run chsel's gate-level netlist in
-Icarus inside ngspice's d_cosim and ramp both supplies from 0 V inside the
-transient, so none of them depends on a DC operating point. The readout
-benches still take one, and with the start-up branch that makes the
-operating point unique the readout at fast_hot and the mismatch samples
-fall back to the transient point. That is the main open item.
+Every bench runs from a true operating point. The scan, self-test and
+start-up benches run chsel's gate-level netlist in Icarus inside ngspice's
+d_cosim and ramp both supplies from 0 V inside the transient. The readout
+benches (chain, dc, dc_range, mismatch, stability, crosstalk) first power
+the readout up from 0 V and then converge their DC point by Newton from
+that state (`maepix/settle.py`), and any run whose point came from
+ngspice's transient fallback fails. The mismatch figures above are the 29
+samples that converged. The corner crossings (`make crossings`) are
+recorded in the design notes, section 3.4.
 
 ![Core layout](doc/plots/core_layout.png)
 
@@ -92,6 +98,7 @@ means that every failing item is listed in `signoff/pending`.
 |---|---|
 | `make sim` | builds the netlists and runs the scan bench at tt, with its plot in `doc/plots/scan_tt.png` |
 | `make check` | builds everything from source, runs `signoff run` on every configuration in `signoff/`, runs the tests (`python3 -m pytest -q tests`) and prints `signoff/pending` |
+| `make crossings` | runs the benches of `benches/crossings.toml` at the corner crossings, outside CI, into `build/signoff/crossings` |
 
 `.ci/run` installs what the build uses and runs `make check`. The Python
 packages are in `requirements.txt`.
