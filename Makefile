@@ -15,7 +15,7 @@ NETLISTS = $(LEAVES:%=build/spice/%.spice)
 .PHONY: all netlists sim check clean crossings
 .SECONDARY:
 
-all: netlists build/spice/chsel.spice build/synth/chsel.vvp
+all: netlists build/spice/chsel.spice build/synth/chsel.vvp layout
 
 netlists: $(NETLISTS)
 
