@@ -35,6 +35,15 @@ IMAGE = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)(")')
 # Running
 # ---------------------------------------------------------------------------
 
+def netlist_cells(netlist):
+    """Names of the subcircuits that the tool's cell netlist defines."""
+    try:
+        with open(netlist) as handle:
+            return set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I))
+    except OSError as error:
+        raise m.MeasureError(f"{netlist}: {error}") from error
+
+
 def deck_text(name, header, netlist, work, params=None):
     """The deck as run in work: the header and cells first, the Icarus image
     linked into work, and params (name: value) after the deck's own."""
@@ -55,11 +64,7 @@ def deck_text(name, header, netlist, work, params=None):
 
     # A level that the tool hands over among the cells (the drawn core)
     # is taken from there, as the tool does for plain decks.
-    try:
-        with open(netlist) as handle:
-            cells = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I))
-    except OSError as error:
-        raise m.MeasureError(f"{name}: {error}") from error
+    cells = netlist_cells(netlist)
     body = re.sub(r"^\.include \$ROOT/spice/(\w+)\.spice\n",
                   lambda match: "" if match.group(1) in cells else match.group(0), body, flags=re.M)
     body = IMAGE.sub(link, body).replace("$ROOT", ROOT)

@@ -137,11 +137,7 @@ def flat_core_names(deck, netlist):
     """The deck with probes inside the core's blocks renamed for a drawn
     core. Its extraction is one flat netlist, where x1/n is named x1_n, as
     the tool renames such probes in plain decks."""
-    try:
-        with open(netlist) as handle:
-            cells = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I))
-    except OSError as error:
-        raise m.MeasureError(f"{netlist}: {error}") from error
+    cells = segments.netlist_cells(netlist)
     if "core" not in cells or "pixel" in cells:
         return deck
     return INNER.sub(r"\1_\2", deck)
