@@ -5,9 +5,10 @@
 readings are taken exactly where the stimulus put them.
 
 The whole-cluster benches run one deck for each channel sequence, side by
-side. Every deck powers up from 0 V, releases reset and clocks chsel at
-1 MHz only in bursts, because each clock edge costs the analog solver about
-ten time points."""
+side. The scan and self-test decks start from the cluster's DC point with
+both supplies up and reset held, release reset and clock chsel at 1 MHz
+only in bursts, because each clock edge costs the analog solver a few time
+points."""
 
 CLOCK_PERIOD = 1e-6
 EDGE = 5e-9
@@ -15,15 +16,21 @@ FULL_SCALE = 10e-9
 INPUT_EDGE = 1e-6
 CHANGE_BURST = 80
 
-# Power-up of every clocked deck in the stated order: VDDD, then VDD, then
-# rst_n the start-up time after VDD is up. The inputs step once VDD is up.
+# Supply ramps in the stated order: VDDD, then VDD, then rst_n the start-up
+# time after VDD is up.
 SUPPLY_RAMP = 10e-6
 VDDD_START = 0.0
 VDD_START = 20e-6
 STARTUP_TIME = 500e-6
-SUPPLIES_UP = VDD_START + SUPPLY_RAMP
-INPUT_START = SUPPLIES_UP + 10e-6
-RESET_RELEASE = SUPPLIES_UP + STARTUP_TIME
+
+# The DC point of the scan and self-test decks converges from the state of
+# a power-up of the same deck (maepix/segments.py) with VDDD up, VDD ramped
+# from 0 V in SUPPLY_RAMP, reset held and the clock at rest, read the
+# start-up time after VDD is up. Their t = 0 is that moment, so the release
+# keeps the stated order. The inputs step once the point is taken.
+POWER_UP_TIME = SUPPLY_RAMP + STARTUP_TIME
+INPUT_START = 10e-6
+RESET_RELEASE = 20e-6
 
 # ---------------------------------------------------------------------------
 # Scan
@@ -135,8 +142,11 @@ def selftest_stop():
 # ---------------------------------------------------------------------------
 
 # A staircase from -10 nA to +10 nA in 1 nA steps, each held for five time
-# constants of the TIA at slow_cold and read over its last 3 us.
-DC_FIRST = 80e-6
+# constants of the output at slow_cold (9 us) and read over its last 3 us.
+# The first level, a full-scale step from zero, is held about twenty: held
+# 56 us it left the output 2.6 mV short of its level at slow_cold, which
+# read as 0.5 % of nonlinearity (design notes 3.11).
+DC_FIRST = 200e-6
 DC_STEP = 45e-6
 DC_LEVELS = [step * 1e-9 for step in range(-10, 11)]
 DC_READ = 3e-6
@@ -274,6 +284,17 @@ def release_time(vdd):
     """Earliest rst_n release for a supply of vdd volts."""
     ramp, vdd_start, _ = STARTUP_CASES[RELEASE_CASE]
     return vdd_start + ramp * min(1.0, VDD_LOW / vdd) + STARTUP_TIME
+
+
+def release_bursts():
+    """One clock burst for the release at any supply from VDD_LOW up: it
+    starts RELEASE_LEAD cycles before the earliest release, which comes as
+    the supply tends to infinity, and runs CHANGE_BURST cycles past the
+    latest, at VDD_LOW."""
+    ramp, vdd_start, _ = STARTUP_CASES[RELEASE_CASE]
+    start = vdd_start + STARTUP_TIME - RELEASE_LEAD * CLOCK_PERIOD
+    count = RELEASE_LEAD + round(ramp / CLOCK_PERIOD) + CHANGE_BURST + 2
+    return [(start, count)]
 
 
 def release_readings(release):

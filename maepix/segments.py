@@ -29,6 +29,8 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
                     r"mismatched XSPICE/co-simulator|can not be reused|time reversal", re.I | re.M)
 FALLBACK = re.compile(r"transient op", re.I)
 IMAGE = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)(")')
+PATTERN = re.compile(r'(input_file\s*=\s*")\$ROOT/([^"]+)(")')
+PATTERN_LINK = re.compile(r'(input_file\s*=\s*")\./[^"]+(")')
 
 
 # ---------------------------------------------------------------------------
@@ -50,24 +52,29 @@ def deck_text(name, header, netlist, work, params=None):
     with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
         title, body = handle.read().split("\n", 1)
 
-    # ngspice lowers the case of sim_args, so the image is reached through
-    # a link with a lower-case name in the run folder.
-    def link(match):
-        image = os.path.join(ROOT, match.group(2))
-        if not os.path.isfile(image):
-            raise m.MeasureError(f"{name}: {image} is missing (make all)")
-        place = os.path.join(work, "chsel_image")
-        if os.path.lexists(place):
-            os.remove(place)
-        os.symlink(image, place)
-        return f"{match.group(1)}./chsel_image{match.group(3)}"
+    # ngspice lowers the case of the strings of a .model line, so the
+    # Icarus image and each d_source pattern are reached through a link
+    # with a lower-case name in the run folder.
+    def linker(place_name, missing):
+        def link(match):
+            source = os.path.join(ROOT, match.group(2))
+            if not os.path.isfile(source):
+                raise m.MeasureError(f"{name}: {source} is missing ({missing})")
+            place_as = place_name or os.path.basename(source).lower()
+            place = os.path.join(work, place_as)
+            if os.path.lexists(place):
+                os.remove(place)
+            os.symlink(source, place)
+            return f"{match.group(1)}./{place_as}{match.group(3)}"
+        return link
 
     # A level that the tool hands over among the cells (the drawn core)
     # is taken from there, as the tool does for plain decks.
     cells = netlist_cells(netlist)
     body = re.sub(r"^\.include \$ROOT/spice/(\w+)\.spice\n",
                   lambda match: "" if match.group(1) in cells else match.group(0), body, flags=re.M)
-    body = IMAGE.sub(link, body).replace("$ROOT", ROOT)
+    body = IMAGE.sub(linker("chsel_image", "make all"), body)
+    body = PATTERN.sub(linker(None, "benches/make_cluster_decks.py"), body).replace("$ROOT", ROOT)
     if params:
         lines = "".join(f".param {key}={value}\n" for key, value in params.items())
         if ".control" not in body:
@@ -85,23 +92,55 @@ def check_log(name, text, returncode, log):
         raise m.MeasureError(f"{name}: the operating point came from the transient fallback; see {log}")
 
 
-def run_deck(name, folder, header, netlist, params=None):
-    """Run one deck in its own folder and return the folder."""
-    work = os.path.join(folder, name)
-    os.makedirs(work, exist_ok=True)
+# A deck that stops with 'timestep too small' runs once more with gear at a
+# tighter relative tolerance (design notes 3.10); any other failure stands.
+STOPPED = re.compile(r"timestep too small", re.I)
+RETRY = ".option method=gear reltol=1e-5\n"
+
+
+def retry_text(text):
+    """The deck with the tighter integration options before its .control."""
+    if ".control" not in text:
+        raise m.MeasureError("the deck has no .control section")
+    return text.replace(".control", RETRY + ".control", 1)
+
+
+def ngspice(name, work, text):
+    """Run text as work/run.sp and return its log, failing on any error."""
     with open(os.path.join(work, "run.sp"), "w") as handle:
-        handle.write(deck_text(name, header, netlist, work, params))
+        handle.write(text)
     log = os.path.join(work, "run.log")
     start = monotonic()
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=handle,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     with open(log) as handle:
-        text = handle.read()
-    points = re.findall(r"No\. of Data Rows : (\d+)", text)
+        output = handle.read()
+    points = re.findall(r"No\. of Data Rows : (\d+)", output)
     print(f"{name} ran {points[-1] if points else 'no'} time points in "
           f"{monotonic() - start:.0f} s", file=sys.stderr)
-    check_log(name, text, done.returncode, log)
+    check_log(name, output, done.returncode, log)
+    return output
+
+
+def run_deck(name, folder, header, netlist, params=None, nodeset=None):
+    """Run one deck in its own folder, from the .nodeset values in the file
+    nodeset if given, and return the folder."""
+    from maepix import settle
+    work = os.path.join(folder, name)
+    os.makedirs(work, exist_ok=True)
+    text = deck_text(name, header, netlist, work, params)
+    if nodeset:
+        text = settle.with_nodeset(text, nodeset)
+    try:
+        ngspice(name, work, text)
+    except m.MeasureError as error:
+        if not STOPPED.search(str(error)):
+            raise
+        os.replace(os.path.join(work, "run.log"), os.path.join(work, "stopped.log"))
+        print(f"{name}: stopped with 'timestep too small' (stopped.log); "
+              f"run again with gear at reltol 1e-5", file=sys.stderr)
+        ngspice(name, work, retry_text(text))
     return work
 
 
@@ -113,12 +152,44 @@ def environment():
     return values
 
 
-def run_decks(names, params=None):
+def run_decks(names, params=None, nodeset=None):
     """{name: folder} of decks run side by side, at most PARALLEL at once."""
     folder, header, netlist = environment()
     with ThreadPoolExecutor(PARALLEL) as pool:
-        futures = {name: pool.submit(run_deck, name, folder, header, netlist, params) for name in names}
+        futures = {name: pool.submit(run_deck, name, folder, header, netlist, params, nodeset)
+                   for name in names}
     return {name: future.result() for name, future in futures.items()}
+
+
+REST = "* the clock rests low: no edge\n0 0s\n"
+
+
+def powered_up(name):
+    """Power deck name up in $SIGNOFF_DIR/power_up with its clock at rest
+    (maepix/settle.py) and return the file of .nodeset values of its state
+    the start-up time after VDD is up. Every deck of the bench holds the
+    same state at t = 0, reset held and inputs at zero, so one power-up
+    serves them all."""
+    from maepix import settle
+    folder, header, netlist = environment()
+    work = os.path.join(folder, "power_up")
+    os.makedirs(work, exist_ok=True)
+    deck = settle.flat_core_names(deck_text(name, header, netlist, work), netlist)
+    deck, count = PATTERN_LINK.subn(r"\1./rest_clock.txt\2", deck)
+    if count != 1:
+        raise m.MeasureError(f"{name}: {count} clock patterns in the deck, not one")
+    # each power-up runs in a folder of its own, which needs the image too
+    image = os.path.realpath(os.path.join(work, "chsel_image"))
+    for method, reltol in settle.POWER_UPS:
+        place = os.path.join(work, f"power_up_{method}_{reltol}")
+        os.makedirs(place, exist_ok=True)
+        link = os.path.join(place, "chsel_image")
+        if os.path.lexists(link):
+            os.remove(link)
+        os.symlink(image, link)
+        with open(os.path.join(place, "rest_clock.txt"), "w") as handle:
+            handle.write(REST)
+    return settle.power_up(work, deck, name, s.POWER_UP_TIME)
 
 
 def echoed_value(text, name, where):
@@ -266,11 +337,12 @@ def run_selftest():
     """Calibrate the ramp on the spare injector at this corner, then run
     the four self-test decks with that ramp."""
     calibration = run_decks(["selftest_cal"])["selftest_cal"]
+    nodeset = powered_up("selftest_0")
     log = os.path.join(calibration, "run.log")
     top = printed_value(log, "ramp_top_v")
     print(f"injector_ff = {printed_value(log, 'injector_ff') * 1e15:.6g}")
     print(f"ramp_top_v = {top:.6g}")
-    return run_decks([f"selftest_{k}" for k in range(4)], {"ramp_top": f"{top:.9g}"})
+    return run_decks([f"selftest_{k}" for k in range(4)], {"ramp_top": f"{top:.9g}"}, nodeset)
 
 
 # ---------------------------------------------------------------------------
@@ -344,7 +416,8 @@ def startup(folders):
 
 STARTUP_DECKS = [f"startup_{case}" for case in s.STARTUP_CASES] + ["startup_release"]
 BENCHES = {
-    "scan": lambda: scan(run_decks([name for name, _, _ in s.scan_decks()])),
+    "scan": lambda: scan(run_decks([name for name, _, _ in s.scan_decks()],
+                                   nodeset=powered_up("scan_0"))),
     "selftest": lambda: selftest(run_selftest()),
     "startup": lambda: startup(run_decks(STARTUP_DECKS)),
 }

@@ -33,14 +33,20 @@ from maepix import segments
 # sample. The state is only a starting guess, so the power-up is tried with
 # each method and relative tolerance in turn until one completes.
 RAMP = "vdd vdd 0 pwl(0 0 10u {vdd})"
+# A bypass capacitor on vwe in the power-up only. It carries no current in
+# the state that the power-up hands on, and with it the power-ups no longer
+# stop with 'timestep too small' at vwe near VDD = 0.8 V (design notes 3.12).
+BYPASS = "cvwe_bypass vwe 0 100p"
+VWE_NODE = re.compile(r"^[a-z]\S*\s.*\bvwe\b", re.I | re.M)
 POWER_UPS = (("trap", "1e-4"), ("trap", "1e-5"), ("gear", "1e-5"), ("trap", "1e-6"),
              ("gear", "1e-4"))
 POWER_UP = """.option method={method} reltol={reltol}
 .control
-tran 1u 310u 300u 1u uic
+tran 1u {stop} {start} 1u uic
 set filetype=ascii
 write state.raw
 .endc"""
+POWER_UP_TIME = 300e-6
 SUPPLY = re.compile(r"^vdd vdd 0 \{vdd\}$", re.M)
 CONTROL = re.compile(r"^\.control$.*?^\.endc$", re.M | re.S)
 
@@ -67,13 +73,17 @@ def held_sources(deck):
     return "\n".join(held)
 
 
-def power_up_text(deck, method="trap", reltol="1e-4"):
+def power_up_text(deck, method="trap", reltol="1e-4", time=POWER_UP_TIME):
     """The deck with VDD ramped from 0 V, every PWL source held at its start
-    and a transient in place of its own analyses."""
+    and a transient in place of its own analyses, whose state is read time
+    after the start of the ramp."""
     if len(SUPPLY.findall(deck)) != 1 or len(CONTROL.findall(deck)) != 1:
         raise m.MeasureError("the deck needs exactly one 'vdd vdd 0 {vdd}' line and one .control section")
-    control = POWER_UP.format(method=method, reltol=reltol)
-    return CONTROL.sub(lambda _: control, SUPPLY.sub(RAMP, held_sources(deck)))
+    if not VWE_NODE.search(deck):
+        raise m.MeasureError("the deck has no node vwe")
+    control = POWER_UP.format(method=method, reltol=reltol, start=f"{time:.9g}",
+                              stop=f"{time + 10e-6:.9g}")
+    return CONTROL.sub(lambda _: control, SUPPLY.sub(RAMP + "\n" + BYPASS, held_sources(deck)))
 
 
 def read_raw(path):
@@ -143,16 +153,15 @@ def flat_core_names(deck, netlist):
     return INNER.sub(r"\1_\2", deck)
 
 
-def settled_run(name):
-    """Power up, then run the bench's deck in $SIGNOFF_DIR from the settled
-    state. Returns the deck's log."""
-    folder, header, netlist = segments.environment()
-    deck = flat_core_names(segments.deck_text(name, header, netlist, folder), netlist)
+def power_up(folder, deck, name, time=POWER_UP_TIME):
+    """Power the deck up in folder, trying each method in turn, and write
+    its final state as folder/nodeset.inc. Returns that path."""
     failures = []
     for method, reltol in POWER_UPS:
         work = os.path.join(folder, f"power_up_{method}_{reltol}")
         try:
-            run(work, power_up_text(deck, method, reltol), f"{name} power-up ({method}, reltol {reltol})")
+            run(work, power_up_text(deck, method, reltol, time),
+                f"{name} power-up ({method}, reltol {reltol})")
         except m.MeasureError as error:
             failures.append(str(error))
             continue
@@ -160,9 +169,26 @@ def settled_run(name):
         break
     else:
         raise m.MeasureError("every power-up failed: " + "; ".join(failures))
-    with open(os.path.join(folder, "nodeset.inc"), "w") as handle:
+    path = os.path.join(folder, "nodeset.inc")
+    with open(path, "w") as handle:
         handle.write(nodeset_lines(read_raw(os.path.join(work, "state.raw"))))
-    return run(folder, deck.replace(".control", ".include nodeset.inc\n.control", 1), name)
+    return path
+
+
+def with_nodeset(deck, path):
+    """The deck with the .nodeset values of path before its .control section."""
+    if ".control" not in deck:
+        raise m.MeasureError("the deck has no .control section")
+    return deck.replace(".control", f".include {path}\n.control", 1)
+
+
+def settled_run(name):
+    """Power up, then run the bench's deck in $SIGNOFF_DIR from the settled
+    state. Returns the deck's log."""
+    folder, header, netlist = segments.environment()
+    deck = flat_core_names(segments.deck_text(name, header, netlist, folder), netlist)
+    nodeset = power_up(folder, deck, name)
+    return run(folder, with_nodeset(deck, nodeset), name)
 
 
 def echoed(output, names):

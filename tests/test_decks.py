@@ -36,6 +36,35 @@ def test_generated_decks_are_committed_output():
             f"benches/{name}.sp is stale: run make_cluster_decks.py"
 
 
+def test_clock_patterns_are_committed_output():
+    for name, bursts in make_cluster_decks.PATTERNS.items():
+        with open(os.path.join(ROOT, "benches", name)) as handle:
+            assert handle.read() == make_cluster_decks.clock_pattern(name, bursts()), \
+                f"benches/{name} is stale: run make_cluster_decks.py"
+
+
+def test_clock_edges_rise_mid_cycle_and_fall_at_its_end():
+    edges = make_cluster_decks.clock_edges([(10e-6, 2), (40e-6, 1)])
+    expected = [(10.5e-6, 1), (11e-6, 0), (11.5e-6, 1), (12e-6, 0), (40.5e-6, 1), (41e-6, 0)]
+    assert [level for _, level in edges] == [level for _, level in expected]
+    for (time, _), (want, _) in zip(edges, expected):
+        assert abs(time - want) < 1e-12
+    # every burst of the scan and self-test holds its count of rising edges
+    for bursts in (s.scan_bursts(), s.selftest_bursts()):
+        rises = [time for time, level in make_cluster_decks.clock_edges(bursts) if level]
+        assert len(rises) == sum(count for _, count in bursts)
+
+
+def test_clocked_decks_take_the_clock_from_a_pattern():
+    for name in make_cluster_decks.DECKS:
+        if name.startswith(("scan_", "selftest_")) and name != "selftest_cal":
+            text = read(name)
+            pattern = "scan_clock.txt" if name.startswith("scan") else "selftest_clock.txt"
+            assert f'input_file="$ROOT/benches/{pattern}"' in text
+            assert "aclock_pin [clock_pattern] [clk_source] clock_edge" in text
+            assert "vclk" not in text
+
+
 def test_no_cluster_deck_is_left_over():
     found = {os.path.basename(path)[:-3]
              for pattern in ("scan_*.sp", "selftest_*.sp", "startup_*.sp")
@@ -109,6 +138,14 @@ def test_release_follows_vdd_by_the_startup_time():
     # VDD enters its range at 3.0 V: at the end of the ramp at 3.0 V, earlier above
     assert s.release_time(3.0) == vdd_start + ramp + 500e-6
     assert s.release_time(3.6) == vdd_start + ramp * 3.0 / 3.6 + 500e-6
+    # the clock runs from RELEASE_LEAD cycles before the earliest release to
+    # at least 80 cycles after the latest, at every supply from 3.0 V up
+    (start, count), = s.release_bursts()
+    rises = [start + (cycle + 0.5) * s.CLOCK_PERIOD for cycle in range(count)]
+    for vdd in (3.0, 3.3, 3.6, 10.0):
+        release = s.release_time(vdd)
+        assert sum(rise < release for rise in rises) >= s.RELEASE_LEAD
+        assert sum(rise > release for rise in rises) >= 80
     readings = s.release_readings(s.release_time(3.3))
     assert readings[0][1] > s.release_time(3.3) + 80 * s.CLOCK_PERIOD
     assert readings[-1][2] <= s.release_stop(3.3) <= s.release_stop(3.0)

@@ -277,3 +277,85 @@ def test_segments_need_signoff_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     assert segments.main(["segments", "scan"]) == 1
     assert segments.main(["segments", "nothing"]) == 2
+
+
+def test_power_up_rests_the_clock_and_links_the_image(tmp_path, monkeypatch):
+    from maepix import settle
+    root = tmp_path / "project"
+    (root / "benches").mkdir(parents=True)
+    (root / "build" / "synth").mkdir(parents=True)
+    (root / "build" / "synth" / "chsel.vvp").write_text("image")
+    (root / "benches" / "scan_clock.txt").write_text("0 0s\n0.5e-6 1s\n")
+    deck = ('* d.sp  title\n'
+            '.model chsel_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/synth/chsel.vvp"]\n'
+            '.model clock_file d_source(input_file="$ROOT/benches/scan_clock.txt")\n'
+            'vdd vdd 0 {vdd}\n.control\ntran 1u 2u\n.endc\n.end\n')
+    (root / "benches" / "d.sp").write_text(deck)
+    (root / "benches" / "two.sp").write_text(deck.replace(
+        "vdd vdd", '.model other d_source(input_file="$ROOT/benches/scan_clock.txt")\nvdd vdd'))
+    (root / "benches" / "none.sp").write_text(deck.replace("clock_file d_source", "x").replace(
+        'input_file="$ROOT/benches/scan_clock.txt"', ""))
+    cells = tmp_path / "c.spice"
+    cells.write_text("* cells\n")
+    monkeypatch.setattr(segments, "ROOT", str(root))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    seen = {}
+
+    def power_up(folder, text, name, time):
+        seen.update(folder=folder, text=text, name=name, time=time)
+        return os.path.join(folder, "nodeset.inc")
+
+    monkeypatch.setattr(settle, "power_up", power_up)
+    path = segments.powered_up("d")
+    work = tmp_path / "run" / "power_up"
+    assert path == str(work / "nodeset.inc")
+    assert seen["time"] == s.POWER_UP_TIME and seen["name"] == "d"
+    assert 'input_file="./rest_clock.txt"' in seen["text"]
+    assert "scan_clock" not in seen["text"]
+    for method, reltol in settle.POWER_UPS:
+        place = work / f"power_up_{method}_{reltol}"
+        assert os.path.realpath(place / "chsel_image") == str(root / "build" / "synth" / "chsel.vvp")
+        assert (place / "rest_clock.txt").read_text().splitlines()[-1] == "0 0s"
+    for name in ("two", "none"):
+        with pytest.raises(m.MeasureError):
+            segments.powered_up(name)
+
+
+def test_a_stopped_deck_runs_once_more_with_tighter_options(tmp_path, monkeypatch):
+    root = tmp_path / "project"
+    (root / "benches").mkdir(parents=True)
+    (root / "benches" / "d.sp").write_text("* d.sp  title\nvdd vdd 0 {vdd}\n.control\ntran 1u 2u\n.endc\n.end\n")
+    cells = tmp_path / "c.spice"
+    cells.write_text("* cells\n")
+    monkeypatch.setattr(segments, "ROOT", str(root))
+    texts = []
+
+    def stopping(outcomes):
+        def ngspice(name, work, text):
+            texts.append(text)
+            (tmp_path / "run" / name / "run.log").write_text("log")
+            outcome = outcomes.pop(0)
+            if outcome:
+                raise m.MeasureError(f"{name}: ngspice failed ({outcome}); see run.log")
+            return "ok"
+        return ngspice
+
+    # stopped, then through with gear at reltol 1e-5
+    monkeypatch.setattr(segments, "ngspice", stopping(["Timestep too small", None]))
+    segments.run_deck("d", str(tmp_path / "run"), "h.spice", str(cells))
+    assert len(texts) == 2 and segments.RETRY not in texts[0]
+    assert texts[1].index(segments.RETRY) < texts[1].index(".control")
+    assert (tmp_path / "run" / "d" / "stopped.log").exists()
+    # stopped twice: fails
+    texts.clear()
+    monkeypatch.setattr(segments, "ngspice", stopping(["Timestep too small"] * 2))
+    with pytest.raises(m.MeasureError):
+        segments.run_deck("d", str(tmp_path / "run"), "h.spice", str(cells))
+    # any other failure is not run again
+    texts.clear()
+    monkeypatch.setattr(segments, "ngspice", stopping(["exit code 1", None]))
+    with pytest.raises(m.MeasureError):
+        segments.run_deck("d", str(tmp_path / "run"), "h.spice", str(cells))
+    assert len(texts) == 1

@@ -9,6 +9,7 @@ from maepix import settle
 
 DECK = """* deck
 vdd vdd 0 {vdd}
+rvwe vwe_source vwe 1k
 i_in0 0 we0 dc 0 ac 1
 .control
 ac dec 40 10 1meg
@@ -43,11 +44,15 @@ def test_power_up_replaces_supply_and_analyses():
     text = settle.power_up_text(DECK)
     assert "vdd vdd 0 pwl(0 0 10u {vdd})" in text
     assert "vdd vdd 0 {vdd}\n" not in text
-    assert "tran 1u 310u 300u 1u uic" in text
+    assert "tran 1u 0.00031 0.0003 1u uic" in text
+    assert "tran 1u 0.00052 0.00051 1u uic" in settle.power_up_text(DECK, time=510e-6)
     assert ".option method=trap reltol=1e-4" in text
     assert ".option method=gear reltol=1e-6" in settle.power_up_text(DECK, "gear", "1e-6")
     assert "ac dec" not in text
     assert "i_in0 0 we0 dc 0 ac 1" in text
+    assert text.count("cvwe_bypass vwe 0 100p") == 1
+    with pytest.raises(m.MeasureError):
+        settle.power_up_text(DECK.replace("vwe", "vref_in"))
 
 
 @pytest.mark.parametrize("deck", [DECK.replace("vdd vdd 0 {vdd}", "vdd vdd 0 3.3"),
@@ -120,3 +125,11 @@ def test_probes_of_a_drawn_core_are_flat(tmp_path):
     assert settle.flat_core_names(deck, str(schematic)) == deck
     with pytest.raises(m.MeasureError):
         settle.flat_core_names(deck, str(tmp_path / "none.spice"))
+
+
+def test_nodeset_goes_before_the_control_section():
+    text = settle.with_nodeset(DECK, "/run/nodeset.inc")
+    assert text.index(".include /run/nodeset.inc") < text.index(".control")
+    assert text.count(".include /run/nodeset.inc") == 1
+    with pytest.raises(m.MeasureError):
+        settle.with_nodeset(DECK.replace(".control", ""), "/run/nodeset.inc")

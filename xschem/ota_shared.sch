@@ -302,13 +302,14 @@ C {lab_pin.sym} 4800 -630 0 1 {name=l173 lab=sense}
 C {lab_pin.sym} 4800 -570 0 1 {name=l174 lab=vdd}
 T {2 pF keeps the vc loop below the pixel
 loops, which it would otherwise ring with} 4890 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4800 -420 0 0 {name=Mtail l=2u w=84u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 -420 0 0 {name=Mtail l=2u w=96u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 -450 0 1 {name=l175 lab=vc}
 C {lab_pin.sym} 4780 -420 0 0 {name=l176 lab=ngate}
 C {lab_pin.sym} 4820 -390 0 1 {name=l177 lab=vss}
 C {lab_pin.sym} 4820 -420 0 1 {name=l178 lab=vss}
-T {42 units, 2.1 uA; 1.8 uA for six halves, the
-rest through Minject} 4910 -444 0 0 0.2 0.2 {}
+T {48 units, 2.4 uA; 1.8 uA for six halves, and
+0.6 uA through Minject, so a 3 sigma tail-to-half
+mismatch still leaves it in control} 4910 -444 0 0 0.2 0.2 {}
 T {input cascode gate} 5400 -900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5400 -800 0 0 {name=Mshift_src l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 -830 0 1 {name=l179 lab=vdd}
