@@ -61,13 +61,13 @@ the 100 fF injector gives 105 pA.
 4. Results
 ==========
 
-The table below gives the figures of the run named in the README (one
-`signoff run signoff/maepix.toml` on 2026-12-23, with the core simulated as
-its extraction and the other blocks as schematics with estimated wire
-loads). The plots below come from the first cut's `signoff sim
-signoff/maepix.toml chain --corner tt` and scan run of 2026-12-22, on the
-schematic before the offset resize of the design notes (section 3.5), so
-they show the shape of the curves and not these figures.
+The table below gives the figures of the run named in the README (the CI
+run of commit 708a93f on 2026-12-23, started 13:19 UTC, with the core
+simulated as its extraction and the other blocks as schematics with
+estimated wire loads). The plots below come from the first cut's `signoff
+sim signoff/maepix.toml chain --corner tt` and scan run of 2026-12-22, on
+the schematic before the offset resize of the design notes (section 3.5),
+so they show the shape of the curves and not these figures.
 
 ==========================================  ==========  ==========  ==========
 Figure                                      tt          slow_cold   fast_hot
@@ -75,24 +75,24 @@ Figure                                      tt          slow_cold   fast_hot
 Transimpedance, channel 0 (MΩ)              68.01       90.41       46.16
 -3 dB bandwidth (kHz)                       19.06       14.41       26.38
 Input noise, 10 Hz to 10 kHz (pArms)        9.75        8.49        12.08
-Nonlinearity over ±10 nA (% of 10 nA)       0.057       0.54        0.0033
-Largest |WE - VWE| over ±10 nA (mV)         0.054       0.0090      0.114
+Nonlinearity over ±10 nA (% of 10 nA)       0.028       0.18        0.0034
+Largest |WE - VWE| over ±10 nA (mV)         0.054       0.0086      0.114
 Largest |WE - VWE|, VWE 1.1 and 1.4 V (mV)  0.070       0.048       0.129
-Mf2 current at -10 nA (nA)                  195.1       96.5        417.4
-Adjacent crosstalk at 10 kHz (dB)           -112.4      -87.4       -99.2
-Scan error through the mux (% of 10 nA)     0.027       0.40        0.0038
-Self-test error (%)                         0.024       0.062       0.033
-Start-up supply current (µA)                30.9        20.9        53.4
-Start-up settling (µs)                      219.0       255.7       187.6
-First reading after power-up (% of 10 nA)   0.0009      0.094       0.0031
-Power per channel (µW)                      26.38
+Mf2 current at -10 nA (nA)                  195.1       96.6        417.4
+Adjacent crosstalk at 10 kHz (dB)           -104.5      -92.3       -98.1
+Scan error through the mux (% of 10 nA)     0.028       0.41        0.0041
+Self-test error (%)                         0.016       0.052       0.026
+Start-up supply current (µA)                31.2        21.1        53.9
+Start-up settling (µs)                      223.6       268.3       191.8
+First reading after power-up (% of 10 nA)   0.0011      0.093       0.0036
+Power per channel (µW)                      26.63
 ==========================================  ==========  ==========  ==========
 
-Under mismatch at tt (30 fixed-seed samples, of which 29 gave figures; the
-DC point of sample 27 did not converge), the transimpedance spreads by
-0.56 % (sigma/mean), the input offset has a mean of -0.013 nA and a sigma
-of 0.405 nA, and Mf2's current at -10 nA keeps 77.5 nA at mean - 3 sigma.
-These rows stay open until every sample gives a figure.
+Under mismatch at tt (30 fixed-seed samples, all of which gave figures), the
+transimpedance is 67.49 MΩ with a spread of 0.43 % (sigma/mean), the input
+offset has a mean of 0.061 nA and a sigma of 0.340 nA (mean ∓ 3 sigma from
+-0.96 to 1.08 nA), and Mf2's current at -10 nA is 194.1 nA with a sigma of
+43.1 nA, so it keeps 64.9 nA at mean - 3 sigma.
 
 The power figure covers VDD and the output buffers and level shifters on
 VDDD. chsel itself runs in Icarus in these runs, so its own power is not

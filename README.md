@@ -22,48 +22,50 @@ cells sequences the mux and tells when a reading is valid.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/maepix.toml` on
-2026-12-23 in the work tree of this revision, at the corners tt, slow_cold
-and fast_hot. The core (four pixels and ota_shared) is simulated as its
-Magic extraction from layout/core.tcl; gain_stage, mux, tia, vref, injector,
-lu_guard and inv33 are schematics with estimated wire loads. The core layout
-figures come from `signoff run signoff/core.toml` of the same day. Rows not
-met or not built are listed with their reasons in `signoff/pending`.
+The figures below come from the CI run (`.ci/run` on a clean clone, which
+runs `signoff run` on every configuration) of commit 708a93f on 2026-12-23,
+started 13:19 UTC, at the corners tt, slow_cold and fast_hot. The core (four
+pixels and ota_shared) is simulated as its Magic extraction from
+layout/core.tcl; gain_stage, mux, tia, vref, injector, lu_guard and inv33 are
+schematics with estimated wire loads. The core layout figures come from
+`signoff run signoff/core.toml` in the same run. Rows not met or not built
+are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| function_typical, scan error (% of 10 nA) | ≤ 2 | 0.027 | | | met |
-| function, scan error (% of 10 nA) | ≤ 2 | 0.027 | 0.40 | 0.0038 | met |
-| power (µW per channel, VDD and VDDD buffers) | ≤ 40 | 26.38 | | | met |
-| selftest (% error) | ≤ 5 | 0.024 | 0.062 | 0.033 | met |
-| startup_current (µA) | ≥ 5 | 30.9 | 20.9 | 53.4 | met |
-| startup_time (µs) | ≤ 500 | 219.0 | 255.7 | 187.6 | met |
+| function_typical, scan error (% of 10 nA) | ≤ 2 | 0.028 | | | met |
+| function, scan error (% of 10 nA) | ≤ 2 | 0.028 | 0.41 | 0.0041 | met |
+| power (µW per channel, VDD and VDDD buffers) | ≤ 40 | 26.63 | | | met |
+| selftest (% error) | ≤ 5 | 0.016 | 0.052 | 0.026 | met |
+| startup_current (µA) | ≥ 5 | 31.2 | 21.1 | 53.9 | met |
+| startup_time (µs) | ≤ 500 | 223.6 | 268.3 | 191.8 | met |
 | startup_hold (mV) | ≤ 15 | 0.052 | 0.0072 | 0.113 | met |
-| startup_first_reading, own row (%) | ≤ 2 | 0.0009 | 0.094 | 0.0031 | met |
+| startup_first_reading, own row (%) | ≤ 2 | 0.0011 | 0.093 | 0.0036 | met |
 | noise (pArms, 10 Hz to 10 kHz) | ≤ 20 | 9.75 | 8.49 | 12.08 | met |
 | noise_typical, stretch (pArms) | ≤ 10 | 9.75 | | | met |
 | bandwidth (kHz) | ≥ 12 | 19.06 | 14.41 | 26.38 | met |
 | transimpedance, own row (MΩ) | 45 to 92 | 68.01 | 90.41 | 46.16 | met |
-| nonlinearity (% of 10 nA) | ≤ 1 | 0.057 | 0.54 | 0.0033 | met |
-| we_deviation (mV) | ≤ 15 | 0.054 | 0.0090 | 0.114 | met |
+| nonlinearity (% of 10 nA) | ≤ 1 | 0.028 | 0.18 | 0.0034 | met |
+| we_deviation (mV) | ≤ 15 | 0.054 | 0.0086 | 0.114 | met |
 | we_deviation_vwe_range, own row (mV) | ≤ 15 | 0.070 | 0.048 | 0.129 | met |
-| class_a_margin, own row (nA) | ≥ 20 | 195.1 | 96.5 | 417.4 | met |
-| gain_sigma (σ/mean, 30 samples at tt) | ≤ 0.02 | 0.0056 on 29 | | | open, sample 27 has no DC point |
-| offset (nA, mean ∓ 3σ, 30 samples at tt) | ±2 | −1.23 to 1.20 on 29 | | | open, as above |
-| class_a_margin_mismatch, own row (nA, mean − 3σ) | ≥ 20 | 77.5 on 29 | | | open, as above |
-| crosstalk, stretch (dB at 10 kHz) | ≤ −45 | −112.4 | −87.4 | −99.2 | met |
-| stability, five loops (% overshoot, worst) | ≤ 20 | 3.47 | 2.86 | 5.81 | met |
+| class_a_margin, own row (nA) | ≥ 20 | 195.1 | 96.6 | 417.4 | met |
+| gain_sigma (σ/mean, 30 samples at tt) | ≤ 0.02 | 0.0043 | | | met |
+| offset (nA, mean ∓ 3σ, 30 samples at tt) | ±2 | −0.96 to 1.08 | | | met |
+| class_a_margin_mismatch, own row (nA, mean − 3σ) | ≥ 20 | 64.9 | | | met |
+| crosstalk, stretch (dB at 10 kHz) | ≤ −45 | −104.5 | −92.3 | −98.1 | met |
+| stability, five loops (% overshoot, worst) | ≤ 20 | 4.57 | 3.24 | 6.80 | met |
 | core: DRC, LVS, area (µm²), WE hold (mV) | 0, match, ≤ 80,000, ≤ 15 | clean, match, 72,868, 0.114 worst | | | met on the extracted core |
 | model, logic and flow rows | | not built | | | open |
 
 Every bench runs from a true operating point. The scan, self-test and
 start-up benches run chsel's gate-level netlist in Icarus inside ngspice's
-d_cosim and ramp both supplies from 0 V inside the transient. The readout
-benches (chain, dc, dc_range, mismatch, stability, crosstalk) first power
-the readout up from 0 V and then converge their DC point by Newton from
-that state (`maepix/settle.py`), and any run whose point came from
-ngspice's transient fallback fails. The mismatch figures above are the 29
-samples that converged. The corner crossings (`make crossings`) are
+d_cosim, with the clock pin driven by a pattern generator through 1 kΩ.
+The start-up decks ramp both supplies from 0 V inside the transient. The
+scan and self-test decks, and the readout benches (chain, dc, dc_range,
+mismatch, stability, crosstalk), first power the circuit up from 0 V and
+then converge their DC point by Newton from that state (`maepix/settle.py`,
+`maepix/segments.py`), and any run whose point came from ngspice's
+transient fallback fails. The corner crossings (`make crossings`) are
 recorded in the design notes, section 3.4.
 
 ![Core layout](doc/plots/core_layout.png)
