@@ -201,8 +201,10 @@ failing cases found there, in the same form as above.
      - Runs that alter VWE or the input between analyses start from a
        fallback point.
      - serious
-     - VWE and the inputs move inside one transient from a true start, and
-       the clocked decks ramp their supplies from 0 V.
+     - VWE and the inputs move inside one transient from a true start. The
+       start-up decks ramp their supplies from 0 V; the scan and self-test
+       decks start from a DC point seeded by a power-up from 0 V (design
+       notes 3.9).
      - dc_range bench; the segment runner fails on a fallback
    * - R20
      - A ten-times-weaker always-on sink cannot be built against a bare bias
@@ -217,8 +219,9 @@ failing cases found there, in the same form as above.
      - minor
      - One channel's sequence a deck, the idle-channel sequences as decks of
        their own, run side by side.
-     - CI time; one start-up deck at fast_hot still takes 565 s (design
-       notes 2.7)
+     - CI time; one start-up deck at fast_hot still took 565 s (design
+       notes 2.7), and CI took 35.0 minutes after the changes of design
+       notes 3.9 and 3.12 (listed in signoff/pending)
    * - R22
      - ready could rise before VDD was up.
      - serious
@@ -253,7 +256,8 @@ failing cases found there, in the same form as above.
        takes the node voltages at its end as .nodeset values, so its DC
        point converges by Newton (maepix/settle.py).
      - chain, dc, dc_range, mismatch, stability and crosstalk benches at
-       every corner and sample; a fallback fails the bench
+       every corner and sample, and the scan and self-test benches, whose
+       decks share one power-up per corner; a fallback fails the bench
    * - F7
      - With VDD up and VDDD absent each LevelUp drew about 170 uA and drove
        its control half high, and the park buffer oscillated through the
