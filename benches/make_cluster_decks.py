@@ -71,13 +71,10 @@ def head(name, title):
 
 
 # Run options of every whole-cluster deck
-RUN_NOTE = ("* Supplies from 0 V: every node starts at 0 V, so no operating point (uic).\n"
-            "* KLU takes about 15 % less time per point than Sparse on this circuit.\n"
-            ".option klu\n")
-
-SETTLED_NOTE = ("* The DC point converges from the powered-up state (see Supplies up).\n"
-                "* KLU takes about 15 % less time per point than Sparse on this circuit.\n"
-                ".option klu\n")
+KLU = ("* KLU takes about 15 % less time per point than Sparse on this circuit.\n"
+       ".option klu\n")
+RUN_NOTE = "* Supplies from 0 V: every node starts at 0 V, so no operating point (uic).\n" + KLU
+SETTLED_NOTE = "* The DC point converges from the powered-up state (see Supplies up).\n" + KLU
 
 LOADS = ("cload  out   0 50p\nrload  out   0 1meg\ncready ready 0 20f\n"
          + "".join(f"c_we{k} we{k} 0 10p\n" for k in range(4)))

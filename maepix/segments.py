@@ -46,6 +46,13 @@ def netlist_cells(netlist):
         raise m.MeasureError(f"{netlist}: {error}") from error
 
 
+def before_control(text, lines, name="the deck"):
+    """text with lines put just before its .control section."""
+    if ".control" not in text:
+        raise m.MeasureError(f"{name}: the deck has no .control section")
+    return text.replace(".control", lines + ".control", 1)
+
+
 def deck_text(name, header, netlist, work, params=None):
     """The deck as run in work: the header and cells first, the Icarus image
     linked into work, and params (name: value) after the deck's own."""
@@ -76,10 +83,8 @@ def deck_text(name, header, netlist, work, params=None):
     body = IMAGE.sub(linker("chsel_image", "make all"), body)
     body = PATTERN.sub(linker(None, "benches/make_cluster_decks.py"), body).replace("$ROOT", ROOT)
     if params:
-        lines = "".join(f".param {key}={value}\n" for key, value in params.items())
-        if ".control" not in body:
-            raise m.MeasureError(f"{name}: the deck has no .control section")
-        body = body.replace(".control", lines + ".control", 1)
+        body = before_control(body, "".join(f".param {key}={value}\n" for key, value in params.items()),
+                              name)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
@@ -100,13 +105,13 @@ RETRY = ".option method=gear reltol=1e-5\n"
 
 def retry_text(text):
     """The deck with the tighter integration options before its .control."""
-    if ".control" not in text:
-        raise m.MeasureError("the deck has no .control section")
-    return text.replace(".control", RETRY + ".control", 1)
+    return before_control(text, RETRY)
 
 
 def ngspice(name, work, text):
-    """Run text as work/run.sp and return its log, failing on any error."""
+    """Run text as work/run.sp and return its log, failing on any error or
+    transient fallback."""
+    os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, "run.sp"), "w") as handle:
         handle.write(text)
     log = os.path.join(work, "run.log")

@@ -14,7 +14,6 @@ fallback fails the bench."""
 
 import os
 import re
-import subprocess
 import sys
 
 from maepix import measure as m
@@ -127,17 +126,7 @@ def nodeset_lines(state):
 def run(work, text, name):
     """Run text as run.sp in work and return its log, failing on any error or
     transient fallback."""
-    os.makedirs(work, exist_ok=True)
-    with open(os.path.join(work, "run.sp"), "w") as handle:
-        handle.write(text)
-    log = os.path.join(work, "run.log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=handle,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    with open(log) as handle:
-        output = handle.read()
-    segments.check_log(name, output, done.returncode, log)
-    return output
+    return segments.ngspice(name, work, text)
 
 
 INNER = re.compile(r"\b(xdut\.xcore\.x\w+)\.(\w+)")
@@ -177,9 +166,7 @@ def power_up(folder, deck, name, time=POWER_UP_TIME):
 
 def with_nodeset(deck, path):
     """The deck with the .nodeset values of path before its .control section."""
-    if ".control" not in deck:
-        raise m.MeasureError("the deck has no .control section")
-    return deck.replace(".control", f".include {path}\n.control", 1)
+    return segments.before_control(deck, f".include {path}\n")
 
 
 def settled_run(name):
