@@ -11,6 +11,7 @@ import pytest
 from maepix import measure as m
 from maepix import schedule as s
 from maepix import segments
+from maepix import simulate
 
 GAIN = -68e6
 BASELINES = (1.65, 1.66, 1.64, 1.67)
@@ -221,25 +222,25 @@ CLEAN = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping compl
 ])
 def test_check_log_fails(text):
     with pytest.raises(m.MeasureError):
-        segments.check_log("deck", CLEAN + text, 0, "run.log")
+        simulate.check_log("deck", CLEAN + text, 0, "run.log")
 
 
 def test_check_log_passes_and_exit_code():
-    segments.check_log("deck", CLEAN, 0, "run.log")
+    simulate.check_log("deck", CLEAN, 0, "run.log")
     with pytest.raises(m.MeasureError):
-        segments.check_log("deck", CLEAN, 1, "run.log")
+        simulate.check_log("deck", CLEAN, 1, "run.log")
 
 
 def test_printed_value(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("injector_ff = 1.0091e-13\nramp_top_v = 1.04053\n")
-    assert segments.printed_value(log, "ramp_top_v") == pytest.approx(1.04053)
-    assert segments.printed_value(log, "injector_ff") == pytest.approx(1.0091e-13)
+    assert simulate.printed_value(log, "ramp_top_v") == pytest.approx(1.04053)
+    assert simulate.printed_value(log, "injector_ff") == pytest.approx(1.0091e-13)
     for text in ("", "ramp_top_v = nan\n", "ramp_top_v = abc\n", "ramp_top_v = 1\nramp_top_v = 2\n",
                  "ramp_top_v = -1\n"):
         log.write_text(text)
         with pytest.raises(m.MeasureError):
-            segments.printed_value(log, "ramp_top_v")
+            simulate.printed_value(log, "ramp_top_v")
 
 
 def test_deck_text_links_image(tmp_path, monkeypatch):
@@ -253,16 +254,16 @@ def test_deck_text_links_image(tmp_path, monkeypatch):
     work = tmp_path / "work"
     work.mkdir()
     cells = tmp_path / "c.spice"
-    monkeypatch.setattr(segments, "ROOT", str(root))
+    monkeypatch.setattr(simulate, "ROOT", str(root))
     (root / "build" / "synth" / "chsel.vvp").write_text("image")
     with pytest.raises(m.MeasureError):
-        segments.deck_text("d", "h.spice", str(cells), str(work))
+        simulate.deck_text("d", "h.spice", str(cells), str(work))
     cells.write_text("* cells\n.subckt core vdd vss\n.ends core\n")
     (root / "build" / "synth" / "chsel.vvp").unlink()
     with pytest.raises(m.MeasureError):
-        segments.deck_text("d", "h.spice", str(cells), str(work))
+        simulate.deck_text("d", "h.spice", str(cells), str(work))
     (root / "build" / "synth" / "chsel.vvp").write_text("image")
-    text = segments.deck_text("d", "h.spice", str(cells), str(work), {"ramp_top": "1.02"})
+    text = simulate.deck_text("d", "h.spice", str(cells), str(work), {"ramp_top": "1.02"})
     assert text.split("\n")[:3] == ["* d.sp  title", ".include h.spice", f".include {cells}"]
     # the drawn core comes with the cells, so the deck's own level is dropped
     assert "spice/core.spice" not in text
@@ -280,7 +281,6 @@ def test_segments_need_signoff_environment(monkeypatch):
 
 
 def test_power_up_rests_the_clock_and_links_the_image(tmp_path, monkeypatch):
-    from maepix import settle
     root = tmp_path / "project"
     (root / "benches").mkdir(parents=True)
     (root / "build" / "synth").mkdir(parents=True)
@@ -297,7 +297,7 @@ def test_power_up_rests_the_clock_and_links_the_image(tmp_path, monkeypatch):
         'input_file="$ROOT/benches/scan_clock.txt"', ""))
     cells = tmp_path / "c.spice"
     cells.write_text("* cells\n")
-    monkeypatch.setattr(segments, "ROOT", str(root))
+    monkeypatch.setattr(simulate, "ROOT", str(root))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
@@ -307,20 +307,20 @@ def test_power_up_rests_the_clock_and_links_the_image(tmp_path, monkeypatch):
         seen.update(folder=folder, text=text, name=name, time=time)
         return os.path.join(folder, "nodeset.inc")
 
-    monkeypatch.setattr(settle, "power_up", power_up)
-    path = segments.powered_up("d")
+    monkeypatch.setattr(simulate, "power_up", power_up)
+    path = simulate.powered_up("d")
     work = tmp_path / "run" / "power_up"
     assert path == str(work / "nodeset.inc")
     assert seen["time"] == s.POWER_UP_TIME and seen["name"] == "d"
     assert 'input_file="./rest_clock.txt"' in seen["text"]
     assert "scan_clock" not in seen["text"]
-    for method, reltol in settle.POWER_UPS:
+    for method, reltol in simulate.POWER_UPS:
         place = work / f"power_up_{method}_{reltol}"
         assert os.path.realpath(place / "chsel_image") == str(root / "build" / "synth" / "chsel.vvp")
         assert (place / "rest_clock.txt").read_text().splitlines()[-1] == "0 0s"
     for name in ("two", "none"):
         with pytest.raises(m.MeasureError):
-            segments.powered_up(name)
+            simulate.powered_up(name)
 
 
 def test_a_stopped_deck_runs_once_more_with_tighter_options(tmp_path, monkeypatch):
@@ -329,7 +329,7 @@ def test_a_stopped_deck_runs_once_more_with_tighter_options(tmp_path, monkeypatc
     (root / "benches" / "d.sp").write_text("* d.sp  title\nvdd vdd 0 {vdd}\n.control\ntran 1u 2u\n.endc\n.end\n")
     cells = tmp_path / "c.spice"
     cells.write_text("* cells\n")
-    monkeypatch.setattr(segments, "ROOT", str(root))
+    monkeypatch.setattr(simulate, "ROOT", str(root))
     texts = []
 
     def stopping(outcomes):
@@ -343,19 +343,19 @@ def test_a_stopped_deck_runs_once_more_with_tighter_options(tmp_path, monkeypatc
         return ngspice
 
     # stopped, then through with gear at reltol 1e-5
-    monkeypatch.setattr(segments, "ngspice", stopping(["Timestep too small", None]))
-    segments.run_deck("d", str(tmp_path / "run"), "h.spice", str(cells))
-    assert len(texts) == 2 and segments.RETRY not in texts[0]
-    assert texts[1].index(segments.RETRY) < texts[1].index(".control")
+    monkeypatch.setattr(simulate, "ngspice", stopping(["Timestep too small", None]))
+    simulate.run_deck("d", str(tmp_path / "run"), "h.spice", str(cells))
+    assert len(texts) == 2 and simulate.RETRY not in texts[0]
+    assert texts[1].index(simulate.RETRY) < texts[1].index(".control")
     assert (tmp_path / "run" / "d" / "stopped.log").exists()
     # stopped twice: fails
     texts.clear()
-    monkeypatch.setattr(segments, "ngspice", stopping(["Timestep too small"] * 2))
+    monkeypatch.setattr(simulate, "ngspice", stopping(["Timestep too small"] * 2))
     with pytest.raises(m.MeasureError):
-        segments.run_deck("d", str(tmp_path / "run"), "h.spice", str(cells))
+        simulate.run_deck("d", str(tmp_path / "run"), "h.spice", str(cells))
     # any other failure is not run again
     texts.clear()
-    monkeypatch.setattr(segments, "ngspice", stopping(["exit code 1", None]))
+    monkeypatch.setattr(simulate, "ngspice", stopping(["exit code 1", None]))
     with pytest.raises(m.MeasureError):
-        segments.run_deck("d", str(tmp_path / "run"), "h.spice", str(cells))
+        simulate.run_deck("d", str(tmp_path / "run"), "h.spice", str(cells))
     assert len(texts) == 1

@@ -6,6 +6,7 @@ import pytest
 
 from maepix import measure as m
 from maepix import settle
+from maepix import simulate
 
 DECK = """* deck
 vdd vdd 0 {vdd}
@@ -41,18 +42,18 @@ Values:
 
 
 def test_power_up_replaces_supply_and_analyses():
-    text = settle.power_up_text(DECK)
+    text = simulate.power_up_text(DECK)
     assert "vdd vdd 0 pwl(0 0 10u {vdd})" in text
     assert "vdd vdd 0 {vdd}\n" not in text
     assert "tran 1u 0.00031 0.0003 1u uic" in text
-    assert "tran 1u 0.00052 0.00051 1u uic" in settle.power_up_text(DECK, time=510e-6)
+    assert "tran 1u 0.00052 0.00051 1u uic" in simulate.power_up_text(DECK, time=510e-6)
     assert ".option method=trap reltol=1e-4" in text
-    assert ".option method=gear reltol=1e-6" in settle.power_up_text(DECK, "gear", "1e-6")
+    assert ".option method=gear reltol=1e-6" in simulate.power_up_text(DECK, "gear", "1e-6")
     assert "ac dec" not in text
     assert "i_in0 0 we0 dc 0 ac 1" in text
     assert text.count("cvwe_bypass vwe 0 100p") == 1
     with pytest.raises(m.MeasureError):
-        settle.power_up_text(DECK.replace("vwe", "vref_in"))
+        simulate.power_up_text(DECK.replace("vwe", "vref_in"))
 
 
 @pytest.mark.parametrize("deck", [DECK.replace("vdd vdd 0 {vdd}", "vdd vdd 0 3.3"),
@@ -60,13 +61,13 @@ def test_power_up_replaces_supply_and_analyses():
                                   DECK + ".control\nop\n.endc\n"])
 def test_power_up_needs_one_supply_and_one_control(deck):
     with pytest.raises(m.MeasureError):
-        settle.power_up_text(deck)
+        simulate.power_up_text(deck)
 
 
 def test_raw_gives_the_last_point(tmp_path):
     path = tmp_path / "state.raw"
     path.write_text(RAW)
-    state = settle.read_raw(str(path))
+    state = simulate.read_raw(str(path))
     assert state["v(out)"] == pytest.approx(1.65)
     assert state["v(xdut.xcore.vc)"] == pytest.approx(0.55)
     assert state["time"] == pytest.approx(3.1e-4)
@@ -78,20 +79,20 @@ def test_raw_garbled_fails(tmp_path, text):
     path = tmp_path / "state.raw"
     path.write_text(text)
     with pytest.raises(m.MeasureError):
-        settle.read_raw(str(path))
+        simulate.read_raw(str(path))
 
 
 def test_raw_missing_fails(tmp_path):
     with pytest.raises(m.MeasureError):
-        settle.read_raw(str(tmp_path / "none.raw"))
+        simulate.read_raw(str(tmp_path / "none.raw"))
 
 
 def test_nodeset_keeps_circuit_nodes_only():
-    lines = settle.nodeset_lines({"time": 3.1e-4, "v(out)": 1.65, "v(n.x.m#bi)": 0.2,
+    lines = simulate.nodeset_lines({"time": 3.1e-4, "v(out)": 1.65, "v(n.x.m#bi)": 0.2,
                                   "i(vdd)": -2e-5, "v(xdut.xcore.vc)": 0.55})
     assert lines == ".nodeset v(out)=1.65\n.nodeset v(xdut.xcore.vc)=0.55\n"
     with pytest.raises(m.MeasureError):
-        settle.nodeset_lines({"time": 0.0, "i(vdd)": 1e-6})
+        simulate.nodeset_lines({"time": 0.0, "i(vdd)": 1e-6})
 
 
 def test_echoed_figures_once(capsys):
@@ -107,11 +108,11 @@ def test_pwl_sources_rest_at_their_start():
             "i_in0 0 we0 pwl(0 0 2e-05 0 2.1e-05 -1e-08)\n"
             "vpark_step park_step 0 pwl(0 {vdd/2} 1500u {vdd/2 + 0.01})\n"
             "rvwe vwe_source vwe 1k\n")
-    held = settle.held_sources(deck)
+    held = simulate.held_sources(deck)
     assert held.split("\n")[:4] == ["vwe_source vwe_source 0 dc 1.2", "i_in0 0 we0 dc 0",
                                     "vpark_step park_step 0 dc {vdd/2}", "rvwe vwe_source vwe 1k"]
     with pytest.raises(m.MeasureError):
-        settle.held_sources("i_in0 0 we0 pwl(0 0 1u 1n) pwl(0 0 1u 2n)\n")
+        simulate.held_sources("i_in0 0 we0 pwl(0 0 1u 1n) pwl(0 0 1u 2n)\n")
 
 
 def test_probes_of_a_drawn_core_are_flat(tmp_path):
@@ -120,16 +121,16 @@ def test_probes_of_a_drawn_core_are_flat(tmp_path):
     drawn.write_text(".subckt core vdd vss\n.ends core\n.subckt gain_stage vdd vss\n.ends\n")
     schematic = tmp_path / "schematic.spice"
     schematic.write_text(".subckt pixel vdd vss\n.ends\n.subckt ota_shared vdd\n.ends\n")
-    assert settle.flat_core_names(deck, str(drawn)) == \
+    assert simulate.flat_core_names(deck, str(drawn)) == \
         "wrdata s.dat v(xdut.xcore.xpix0_drive) v(xdut.xcore.vc) v(xdut.xgain0.fg)\n"
-    assert settle.flat_core_names(deck, str(schematic)) == deck
+    assert simulate.flat_core_names(deck, str(schematic)) == deck
     with pytest.raises(m.MeasureError):
-        settle.flat_core_names(deck, str(tmp_path / "none.spice"))
+        simulate.flat_core_names(deck, str(tmp_path / "none.spice"))
 
 
 def test_nodeset_goes_before_the_control_section():
-    text = settle.with_nodeset(DECK, "/run/nodeset.inc")
+    text = simulate.with_nodeset(DECK, "/run/nodeset.inc")
     assert text.index(".include /run/nodeset.inc") < text.index(".control")
     assert text.count(".include /run/nodeset.inc") == 1
     with pytest.raises(m.MeasureError):
-        settle.with_nodeset(DECK.replace(".control", ""), "/run/nodeset.inc")
+        simulate.with_nodeset(DECK.replace(".control", ""), "/run/nodeset.inc")
