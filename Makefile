@@ -52,13 +52,26 @@ crossings: all
 
 sim: all
 	signoff sim signoff/maepix.toml scan --corner tt
-	$(PYTHON) -m maepix.plots scan build/signoff/maepix.sim.scan/spec/scan/tt/scan_1/scan.dat doc/plots/scan_tt.png
+	$(PYTHON) -m maepix.plots build/signoff/maepix.sim.scan "make sim at tt, working tree of $$(git rev-parse --short HEAD)" --only scan --out doc/plots
 
+# The configurations run side by side, because the core's DRC and LVS take
+# about one core while the readout benches fill the rest. Each log is shown
+# once its run ends.
 check: all
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/check; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/check/$$name.log 2>&1 & \
+	  echo "$$! $$config" >> build/check/runs.$$$$; \
+	done; \
+	while read pid config; do \
+	  wait $$pid; code=$$?; \
+	  echo "== signoff run $$config (exit $$code)"; \
+	  cat build/check/$$(basename $$config .toml).log; \
+	  [ $$code -eq 0 ] || status=1; \
+	done < build/check/runs.$$$$; \
+	rm -f build/check/runs.$$$$; \
+	exit $$status
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -92,5 +105,54 @@ build/spice/core_schematic.spice: spice/core.spice build/xschem/pixel.spice buil
 
 layout-png: doc/plots/core_layout.png
 
-doc/plots/core_layout.png: build/gds/core.gds scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py $< $@
+doc/plots/core_layout.png: build/gds/core.gds scripts/layout_png.py maepix/plots.py
+	$(PYTHON) -m maepix.plots build "make layout-png, working tree of $$(git rev-parse --short HEAD)" --only core_layout --gds $< --out doc/plots
+
+# ---------------------------------------------------------------------------
+# Datasheet plots and dynamics
+# ---------------------------------------------------------------------------
+.PHONY: plots dynamics
+
+# The datasheet's plots from one sign-off run, which LABEL names in each
+# footer, e.g. make plots LABEL="CI run of 708a93f, 2026-12-23".
+RUN ?= build/signoff/maepix
+
+plots:
+	@test -n "$(LABEL)" || { echo "make plots needs LABEL, the name of the run in $(RUN)"; exit 1; }
+	$(PYTHON) -m maepix.plots $(RUN) "$(LABEL)" --out doc/plots
+
+# Full-scale step response and distortion on transistors, outside CI. Two
+# benches at a time keep it to two ngspice runs. The report is
+# build/signoff/dynamics/.
+dynamics: all
+	signoff run benches/dynamics.toml -j 2 --out build/signoff/dynamics
+
+# ---------------------------------------------------------------------------
+# Model
+# ---------------------------------------------------------------------------
+# Long records on the readout model, outside CI. The model bench writes the
+# parameters from its block runs at MODEL_CORNER, and each record prints its
+# cases and writes them to $(MODEL_OUT). A case that misses is printed as
+# missed and fails the target after every record has run.
+MODEL_CORNER     ?= tt
+MODEL_OUT        ?= build/model
+MODEL_RUN         = $(MODEL_OUT)/$(MODEL_CORNER)
+MODEL_PARAMETERS  = $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/model_parameters.json
+MODEL_RECORDS     = steps cells record
+
+.PHONY: model-parameters model-records $(MODEL_RECORDS:%=model-%)
+
+model-parameters: $(MODEL_PARAMETERS)
+
+$(MODEL_PARAMETERS): | all
+	signoff sim signoff/maepix.toml model --corner $(MODEL_CORNER) --out $(MODEL_RUN)
+	@test -s $@ || { echo "the model bench wrote no $@"; exit 1; }
+
+$(MODEL_RECORDS:%=model-%): model-%: $(MODEL_PARAMETERS)
+	$(PYTHON) -m maepix.model $* $(MODEL_PARAMETERS) $(MODEL_OUT)/$*_$(MODEL_CORNER).txt
+
+model-records: $(MODEL_PARAMETERS)
+	@status=0; for record in $(MODEL_RECORDS); do \
+	  echo "== model $$record at $(MODEL_CORNER)"; \
+	  $(PYTHON) -m maepix.model $$record $(MODEL_PARAMETERS) $(MODEL_OUT)/$${record}_$(MODEL_CORNER).txt || status=1; \
+	done; exit $$status

@@ -71,6 +71,11 @@ def readout_fixture(name, title, vwe, input_title, input_points):
     return text
 
 
+# The transient decks run no noise analysis, which KLU breaks, so they take
+# KLU for its shorter time per point.
+KLU = "* KLU takes about 15 % less time per point than Sparse on the readout.\n.option klu\n"
+
+
 # Drain current of the gain stage's common-gate device, Ib2 less the
 # pixel's share. It is least at -10 nA, where it sets the class-A margin.
 MF2_CURRENT = "@n.xdut.xgain0.xmf2.nsg13_hv_nmos[ids]"
@@ -83,7 +88,7 @@ def dc_deck(_):
     text += """* The run starts from the DC point at zero input and walks the input out
 * inside the transient, because the readout has no DC point at full scale.
 """
-    text += f".control\nsave v(out) v(we0) v(vwe) {MF2_CURRENT}\n"
+    text += KLU + f".control\nsave v(out) v(we0) v(vwe) {MF2_CURRENT}\n"
     text += f"tran 0.1u {fmt(s.dc_stop())} 0 1u\n"
     text += f"wrdata dc_1.2.dat v(out) v(we0) v(vwe) {MF2_CURRENT}\n.endc\n.end\n"
     return text
@@ -99,7 +104,7 @@ def dc_range_deck(_):
 * the staircase runs at each end. A new operating point at VWE = 1.4 V would
 * not converge.
 """
-    text += f".control\ntran 0.1u {fmt(s.dc_range_stop())} 0 1u\n"
+    text += KLU + f".control\ntran 0.1u {fmt(s.dc_range_stop())} 0 1u\n"
     text += "wrdata dc_range.dat v(out) v(we0) v(vwe)\n.endc\n.end\n"
     return text
 
@@ -112,7 +117,7 @@ def mismatch_deck(_):
     text += """* One sample of the mismatch models per run. The operating point is taken at
 * zero input, and the steps follow in a transient.
 """
-    text += f".control\nsave v(out) v(xdut.vmid) {MF2_CURRENT}\n"
+    text += KLU + f".control\nsave v(out) v(xdut.vmid) {MF2_CURRENT}\n"
     text += f"tran 0.1u {fmt(s.mismatch_stop())} 0 1u\n"
     text += f"wrdata mismatch.dat v(out) v(xdut.vmid) {MF2_CURRENT}\n.endc\n.end\n"
     return text

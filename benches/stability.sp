@@ -50,6 +50,8 @@ xpark_out park_bias park_ref 0 0 sg13_hv_nmos w=2u l=2u
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
+* KLU takes about 15 % less time per point than Sparse on the readout.
+.option klu
 .control
 tran 0.05u 1700u 0 0.5u
 wrdata stability.dat v(xdut.xcore.xpix0.drive) v(xdut.xcore.vc) v(xdut.xgain0.fg) v(out) v(park_out)

@@ -51,7 +51,9 @@ or run that covers it. A run listed as not run yet is open in
      - serious
      - Low-voltage cascode A and B mirrors.
      - dc_range bench at VWE = 1.1 V and 1.4 V at every corner (row
-       we_deviation_vwe_range); the other crossings are not run yet
+       we_deviation_vwe_range); the VWE range at the seven crossings of
+       `make crossings`, run of 2026-12-23 11:25 UTC (design notes 3.4),
+       all met
    * - R4
      - Clock bursts only around channel changes never passed st through its
        synchroniser, so the self-test read 0 mV.
@@ -87,14 +89,17 @@ or run that covers it. A run listed as not run yet is open in
      - minor
      - One LevelUp per control with a 3.3 V inverter for the complement, and
        a stated power-up order.
-     - startup bench with VDDD after VDD; the crossing at VDDD 1.08 V against
-       VDD 3.6 V is not run yet
+     - startup bench with VDDD after VDD; at VDDD 1.08 V against VDD 3.6 V
+       the scan (0.38 %) in the crossings run of 2026-12-23 11:25 UTC and
+       the start-up in `signoff sim benches/crossings.toml startup --corner
+       vddd_low` of 13:15 UTC, both met (design notes 3.4)
    * - R9
      - The crossing list missed ff at 70 C and 3.0 V, and ff MOS with wcs
        passives.
      - minor
      - Both added to the crossing list.
-     - crossing runs, not run yet
+     - crossings run of 2026-12-23 11:25 UTC (design notes 3.4): chain,
+       VWE range and stability met at both
    * - R10
      - Synchronising the sel bits apart can show 11 or 00 for one clock.
      - minor
@@ -254,7 +259,7 @@ failing cases found there, in the same form as above.
      - serious
      - Every readout bench powers up from 0 V in a transient first and
        takes the node voltages at its end as .nodeset values, so its DC
-       point converges by Newton (maepix/settle.py).
+       point converges by Newton (maepix/simulate.py).
      - chain, dc, dc_range, mismatch, stability and crosstalk benches at
        every corner and sample, and the scan and self-test benches, whose
        decks share one power-up per corner; a fallback fails the bench

@@ -7,6 +7,7 @@
 Usage: layout_png.py IN.gds OUT.png [WIDTH_PX]
 """
 
+import os
 import sys
 
 import klayout.db as db
@@ -28,16 +29,19 @@ LAYERS = [
 ]
 
 
-def main():
-    if len(sys.argv) not in (3, 4):
-        sys.exit("usage: layout_png.py IN.gds OUT.png [WIDTH_PX]")
-    width = int(sys.argv[3]) if len(sys.argv) == 4 else 900
+def draw(gds, png, width=900):
+    """Draw the top cell of gds into png, width pixels wide. Returns its box
+    (left, bottom, right, top) in um."""
+    if not os.path.isfile(gds):
+        raise FileNotFoundError(f"{gds}: no such GDS file")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    index = view.load_layout(sys.argv[1], True)
+    index = view.load_layout(gds, True)
     layout = view.cellview(index).layout()
+    if layout.top_cell() is None:
+        raise ValueError(f"{gds}: no single top cell")
     view.clear_layers()
     for (number, datatype), colour, name in LAYERS:
         properties = lay.LayerPropertiesNode()
@@ -49,10 +53,20 @@ def main():
         properties.transparent = True
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
-    view.zoom_fit()
     box = layout.top_cell().dbbox()
+    if box.empty() or box.width() <= 0 or box.height() <= 0:
+        raise ValueError(f"{gds}: the top cell is empty")
+    view.zoom_box(box)
     height = int(width * box.height() / box.width())
-    view.save_image_with_options(sys.argv[2], width, height, 1, 1, 0, db.DBox(), False)
+    view.save_image_with_options(png, width, height, 1, 1, 0, box, False)
+    return box.left, box.bottom, box.right, box.top
+
+
+def main():
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: layout_png.py IN.gds OUT.png [WIDTH_PX]")
+    width = int(sys.argv[3]) if len(sys.argv) == 4 else 900
+    draw(sys.argv[1], sys.argv[2], width)
 
 
 if __name__ == "__main__":

@@ -44,3 +44,14 @@ build/synth/chsel.vvp: build/synth/chsel.v
 	  > build/synth/chsel.iverilog.log 2>&1 || { cat build/synth/chsel.iverilog.log; rm -f $@; exit 1; }
 	@grep -A1 '^S_.*scope module, "chsel" "chsel"' $@ | grep -q 'timescale -9 ' || \
 	  { echo "chsel in $@ does not run in ns"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Place and route
+# ---------------------------------------------------------------------------
+
+.PHONY: flow
+
+# The stock OpenROAD flow on chsel by hand, with the flow bench's figures.
+# The flow's own folders are under build/flow/orfs.
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) -m maepix.flow

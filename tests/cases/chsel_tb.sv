@@ -43,6 +43,7 @@ module chsel_tb;
     int         ready_max;
     int         dwell_clocks;
     int         min_gap;
+    int         model_gap;
     int         seed;
     logic [127:0] test_case;
 
@@ -52,6 +53,7 @@ module chsel_tb;
         ready_max    = 76;
         dwell_clocks = 64;
         min_gap      = 2;
+        model_gap    = 3;
         seed         = 1;
         test_case    = "select";
         $timeformat(-9, 1, " ns", 12);
@@ -60,6 +62,7 @@ module chsel_tb;
         void'($value$plusargs("ready_max=%d", ready_max));
         void'($value$plusargs("dwell=%d", dwell_clocks));
         void'($value$plusargs("min_gap=%d", min_gap));
+        void'($value$plusargs("model_gap=%d", model_gap));
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("case=%s", test_case));
     end
@@ -72,6 +75,7 @@ module chsel_tb;
     int unknowns    = 0;
     int connections = 0;
     int ready_rises = 0;
+    int checks      = 0;
     logic checking  = 1'b0;
 
     task automatic fail(input string message);
@@ -84,15 +88,113 @@ module chsel_tb;
     endfunction
 
     // -----------------------------------------------------------------------
-    // Unknown outputs
+    // Reference model
     // -----------------------------------------------------------------------
 
-    always @(negedge clk or on or inj or ready) begin
-        #0;
-        if (checking && (^{on, inj, ready} === 1'bx)) begin
-            unknowns++;
+    // The pins reach the sequence three edges late: two synchroniser stages,
+    // then the edge at which the controller sees that its code moved. From
+    // that edge the lines stay low for model_gap clocks, the new channel
+    // connects if en is set, and ready follows dwell_clocks later, gated by
+    // the pins themselves. st reaches inj through two stages.
+    logic [2:0] code_seen1, code_seen2, code_seen3;
+    logic       st_seen1, st_seen2;
+    int         model_edges;
+    int         model_age;
+    logic [3:0] model_on;
+    logic [3:0] model_inj;
+
+    function automatic void model_reset();
+        code_seen1  = 3'b000;
+        code_seen2  = 3'b000;
+        code_seen3  = 3'b000;
+        st_seen1    = 1'b0;
+        st_seen2    = 1'b0;
+        model_edges = 0;
+        model_age   = 0;
+        model_on    = 4'b0000;
+        model_inj   = 4'b0000;
+    endfunction
+
+    function automatic void model_step();
+        logic [2:0] code_before;
+        code_before = code_seen3;
+        code_seen3  = code_seen2;
+        code_seen2  = code_seen1;
+        code_seen1  = {en, sel};
+        st_seen2    = st_seen1;
+        st_seen1    = st;
+
+        if (code_seen3 != code_before) model_age = 0;
+        else if (model_age < 100000)     model_age++;
+
+        if (model_age >= model_gap && code_seen3[2]) model_on = decode(code_seen3[1:0]);
+        else                                         model_on = 4'b0000;
+        model_inj = model_on & {4{st_seen2}};
+    endfunction
+
+    function automatic logic model_ready();
+        return model_on != 4'b0000 && model_age >= model_gap + dwell_clocks
+               && en === 1'b1 && sel === code_seen3[1:0];
+    endfunction
+
+    // rst_n clears at once. The reset synchroniser then holds the design for
+    // two more edges after rst_n rises.
+    always @(rst_n)
+        if (rst_n !== 1'b1) model_reset();
+
+    always @(posedge clk) begin
+        if (rst_n !== 1'b1)       model_reset();
+        else if (model_edges < 2) model_edges++;
+        else                      model_step();
+    end
+
+    // -----------------------------------------------------------------------
+    // Design against the model, and unknown outputs
+    // -----------------------------------------------------------------------
+
+    function automatic int unknown_bits();
+        logic [8:0] outputs;
+        int count;
+        outputs = {on, inj, ready};
+        count   = 0;
+        foreach (outputs[bit_index])
+            if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) count++;
+        return count;
+    endfunction
+
+    task automatic count_unknowns();
+        int count;
+        count = unknown_bits();
+        if (checking && count > 0) begin
+            unknowns += count;
             $display("UNKNOWN %0t: on=%b inj=%b ready=%b", $realtime, on, inj, ready);
         end
+    endtask
+
+    task automatic compare(input string where);
+        logic expect_ready;
+        if (!checking) return;
+        checks++;
+        count_unknowns();
+        expect_ready = model_ready();
+        if (on !== model_on || inj !== model_inj || ready !== expect_ready)
+            fail($sformatf("%0s: on=%b inj=%b ready=%b, model on=%b inj=%b ready=%b",
+                           where, on, inj, ready, model_on, model_inj, expect_ready));
+    endtask
+
+    always @(posedge clk) begin
+        #1;
+        compare("after clock");
+    end
+
+    always @(en or sel or st or rst_n) begin
+        #1;
+        compare("after pins");
+    end
+
+    always @(on or inj or ready) begin
+        #0;
+        count_unknowns();
     end
 
     // -----------------------------------------------------------------------
@@ -108,12 +210,16 @@ module chsel_tb;
     logic       st_last;
     logic [2:0] pins_last;
     logic       rst_last;
+    logic       rst_fell = 1'b0;
+
+    always @(negedge rst_n) rst_fell = 1'b1;
 
     always @(posedge clk) begin
         #1;
         st_stable   = (st === st_last) ? st_stable + 1 : 0;
         st_last     = st;
-        pins_stable = ({en, sel} === pins_last && rst_n && rst_last) ? pins_stable + 1 : 0;
+        pins_stable = ({en, sel} === pins_last && rst_n && rst_last && !rst_fell) ? pins_stable + 1 : 0;
+        rst_fell    = 1'b0;
         pins_last   = {en, sel};
         rst_last    = rst_n;
 
@@ -170,6 +276,14 @@ module chsel_tb;
     // -----------------------------------------------------------------------
     // Stimulus helpers
     // -----------------------------------------------------------------------
+
+    // Pins move at least 5 ns away from a rising edge. A pin that moves on the
+    // edge is a race in the simulator, not a case of the design.
+    task automatic clear_of_edges();
+        real phase;
+        phase = $realtime - PERIOD * $floor($realtime / PERIOD);
+        if (phase > PERIOD / 2 - 5.0 && phase < PERIOD / 2 + 5.0) #10;
+    endtask
 
     task automatic clocks(input int count);
         repeat (count) @(posedge clk);
@@ -290,6 +404,39 @@ module chsel_tb;
         if (on !== 4'b0000 || inj !== 4'b0000) fail("outputs not parked with en low");
     endtask
 
+    task automatic case_reset();
+        start(1'b1, 2'd1);
+        wait_ready(100);
+
+        // rst_n falls mid-cycle with st high and the clock running
+        #(0.3 * PERIOD);
+        st = 1'b1;
+        clocks(4);
+        #(0.2 * PERIOD);
+        rst_n = 1'b0;
+        #1;
+        if (on !== 4'b0000 || inj !== 4'b0000 || ready !== 1'b0)
+            fail($sformatf("on=%b inj=%b ready=%b in reset", on, inj, ready));
+        clocks(3);
+        #(0.2 * PERIOD);
+        rst_n = 1'b1;
+        wait_ready(100);
+        if (on !== 4'b0010 || inj !== 4'b0010)
+            fail($sformatf("on=%b inj=%b after release, expected channel 1", on, inj));
+
+        // rst_n pulses with the clock stopped
+        stop_clock();
+        rst_n = 1'b0;
+        #10;
+        if (on !== 4'b0000 || inj !== 4'b0000 || ready !== 1'b0)
+            fail("outputs held through reset with the clock stopped");
+        rst_n = 1'b1;
+        #10;
+        run_clock();
+        wait_ready(100);
+        clocks(4);
+    endtask
+
     task automatic case_scan();
         int hold;
         start(1'b1, 2'd0);
@@ -301,6 +448,7 @@ module chsel_tb;
         for (int step = 0; step < 400; step++) begin
             hold = $urandom(seed) % 100;
             seed = seed + 1;
+            clear_of_edges();
             case (hold % 5)
                 0:       sel = $urandom % 4;
                 1:       en  = ($urandom % 8) != 0;
@@ -327,9 +475,11 @@ module chsel_tb;
         #2;
         if      (test_case == "select") case_select();
         else if (test_case == "stop")   case_stop();
+        else if (test_case == "reset")  case_reset();
         else if (test_case == "scan")   case_scan();
         else                            fail($sformatf("unknown case %0s", test_case));
 
+        $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("unknowns = %0d", unknowns);
         $display("%s", (failures == 0 && unknowns == 0) ? "PASS" : "FAIL");
