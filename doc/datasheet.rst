@@ -8,16 +8,62 @@ maepix Datasheet
 maepix is a four-channel current readout cluster for a lab-on-CMOS
 electrochemical biosensor array in IHP SG13G2, built with the 3.3 V sg13_hv
 MOS, rhigh resistors and cap_cmim capacitors. Each channel holds its working
-electrode at VWE and converts ±10 nA into a voltage at the shared output,
-through a pixel current conveyor (A = 10), a gain stage (B = 10), a 4:1
-transmission-gate mux and a resistive-feedback TIA (Rf = 680 kΩ), so the
-transimpedance is RT = A·B·Rf = 68 MΩ at tt. The OTA that holds the
+electrode (WE) at VWE and converts ±10 nA into a voltage at the shared
+output, through a pixel current conveyor (A = 10), a gain stage (B = 10), a
+4:1 transmission-gate mux and a resistive-feedback TIA (Rf = 680 kΩ at tt),
+so the transimpedance is RT = A·B·Rf = 68 MΩ at tt. The OTA that holds the
 electrodes is split into one shared segment and a segment in each pixel, as
 in the published 0.5 µm design that maepix follows (the pixel-level current
-readout with its group-cluster architecture, IEEE Transactions on Biomedical
-Circuits and Systems, vol. 12, no. 1, 2018).
+readout with its group-cluster architecture for electrochemical biosensor
+arrays, IEEE Transactions on Biomedical Circuits and Systems, vol. 12,
+no. 1, 2018, sections III and IV).
 
-2. Operating conditions
+::
+
+   vwe ────────┬───────────────────────┬──────────────────┐
+               │                       │ (hold ref)       │
+   we[k] ──┬─[pixel k : A=10]─o1[k]─[gain k : B=10]─o2[k]─┤ mux 4:1 ── sum ─[tia: Rf, Cf]── out
+           │        │ vc, bias                      vpark ┤                │
+    [injector k]   [ota_shared : half, rhigh bias, start-up]          vmid ┘
+           │                                    [vref: vdd/2 divider, park buffer]
+   ramp ───┘
+   clk rst_n en st sel[1:0] ─[chsel]─ on[3:0] inj[3:0] ─[LevelUp, inv33, lu_guard]─ 3.3 V switch controls
+   k = 0..3; [core] = 4 x pixel + ota_shared, drawn as one layout
+
+The pixel holds WE at VWE through its OTA segment and the common-gate
+device Mf, and copies the Mf current with gain A into o1, where its class-A
+bias is subtracted. The gain stage holds o1 at VWE, copies the current with
+gain B and subtracts its own class-A bias, so the mux carries ±1 µA at full
+scale. The mux connects the selected channel to the TIA summing node and
+parks the three idle outputs at mid-supply (vpark), so a switched output
+sees no step. The output is out = VMID − RT·Iin, with input current positive
+into the WE pin. The channel controller chsel, in 1.2 V kit standard cells,
+sequences the mux and raises ready when a reading is valid.
+
+2. Pins
+=======
+
+The cluster top (spice/cluster.spice) has the pins below.
+
+==========  ===============  =========  ====================================================
+Pin         Domain           Direction  Function
+==========  ===============  =========  ====================================================
+vdd         3.0 to 3.6 V     supply     analog supply
+vddd        1.08 to 1.32 V   supply     controller supply
+vss         0 V              supply     ground
+vwe         1.1 to 1.4 V     input      electrode potential
+we[3:0]     vdd              inout      working electrodes, 10 pF each
+ramp        vdd              input      self-test ramp, 1.05 V/ms for 105 pA
+clk         vddd             input      controller clock, up to 1 MHz
+rst_n       vddd             input      asynchronous assert, synchronous release
+en          vddd             input      connects the selected channel
+st          vddd             input      self-test pulse on the selected channel
+sel[1:0]    vddd             input      channel select
+out         vdd              output     VMID − RT·Iin, drives 50 pF in parallel with 1 MΩ
+ready       vddd             output     reading valid
+==========  ===============  =========  ====================================================
+
+3. Operating conditions
 =======================
 
 The cluster is specified over the conditions below.
@@ -30,104 +76,231 @@ VDDD                              1.08 to 1.32 V
 Temperature                       0 to 70 °C
 VWE                               1.1 to 1.4 V, 1.2 V nominal
 Electrode capacitance             10 pF
+Input current                     ±10 nA full scale
 Load at out                       up to 50 pF in parallel with 1 MΩ
 clk                               up to 1 MHz
 VWE command step                  no faster than 100 mV in 100 µs
 ================================  ===================================
 
+The slew limit of VWE follows from the electrode: 10 pF driven at
+100 mV in 100 µs already draws 10 nA, full scale.
+
+4. Operation
+============
+
+4.1 Power-up
+------------
+
 The supplies must come up in the order VDDD, then VDD, and rst_n must be
 held low until at least 500 µs (the start-up time) after VDD is within its
 range, because ready counts clocks from the release of rst_n and knows
-nothing of the analog supply. The switch controls are defined once VDDD is up
-and rst_n has been released. With VDD up before VDDD, a detector on the VDD
-side (lu_guard) holds every channel parked and every injector off and cuts
-the supply of the level shifters until VDDD passes about 0.65 V, so the
-cluster then draws its normal idle current.
+nothing of the analog supply. The switch controls are defined once VDDD is
+up and rst_n has been released. With VDD up before VDDD, a detector on the
+VDD side (lu_guard) holds every channel parked and every injector off and
+cuts the supply of the level shifters until VDDD passes about 0.65 V, so
+the cluster then draws its normal idle current.
 
-3. Operation
-============
+4.2 Channel selection and ready
+-------------------------------
 
-The channel controller (chsel) connects the channel that sel selects while en
-is high. A change of en or sel drops every mux line for at least two clocks
-before the new channel connects, and ready rises 64 clocks after the
-connection. ready is gated by a comparison of the en and sel pins with the
+chsel connects the channel that sel selects while en is high. en, sel and st
+pass two-flop synchronisers. A change of en or sel drops every mux line for
+at least two clocks before the new channel connects (break before make),
+and ready rises 64 clocks after the connection, which covers the settling
+of the TIA at every corner. ready compares the en and sel pins with the
 connected channel, so it falls within gate delays of any change of those
 pins, with or without a clock. A reading is valid only while ready is high.
-Each channel's baseline is its own reading at zero input through the mux,
-which the system subtracts. With st high, the injector of the connected
-channel drives C·dV/dt into its electrode from the ramp pin; 1.05 V/ms on
-the 100 fF injector gives 105 pA.
 
-4. Results
-==========
+4.3 Baseline
+------------
 
-The table below gives the figures of the run named in the README (the CI
-run of commit 708a93f on 2026-12-23, started 13:19 UTC, with the core
-simulated as its extraction and the other blocks as schematics with
-estimated wire loads). The plots below come from the first cut's `signoff
-sim signoff/maepix.toml chain --corner tt` and scan run of 2026-12-22, on
-the schematic before the offset resize of the design notes (section 3.5),
-so they show the shape of the curves and not these figures.
+Each channel's offset is removed by baseline subtraction: the system reads
+the channel through the mux at zero input (or before a command step) and
+subtracts that reading. Every figure of section 5 that reads through the mux
+is taken on the channel's own baseline.
 
-==========================================  ==========  ==========  ==========
-Figure                                      tt          slow_cold   fast_hot
-==========================================  ==========  ==========  ==========
-Transimpedance, channel 0 (MΩ)              68.01       90.41       46.16
--3 dB bandwidth (kHz)                       19.06       14.41       26.38
-Input noise, 10 Hz to 10 kHz (pArms)        9.75        8.49        12.08
-Nonlinearity over ±10 nA (% of 10 nA)       0.028       0.18        0.0034
-Largest |WE - VWE| over ±10 nA (mV)         0.054       0.0086      0.114
-Largest |WE - VWE|, VWE 1.1 and 1.4 V (mV)  0.070       0.048       0.129
-Mf2 current at -10 nA (nA)                  195.1       96.6        417.4
-Adjacent crosstalk at 10 kHz (dB)           -104.5      -92.3       -98.1
-Scan error through the mux (% of 10 nA)     0.028       0.41        0.0041
-Self-test error (%)                         0.016       0.052       0.026
-Start-up supply current (µA)                31.2        21.1        53.9
-Start-up settling (µs)                      223.6       268.3       191.8
-First reading after power-up (% of 10 nA)   0.0011      0.093       0.0036
-Power per channel (µW)                      26.63
-==========================================  ==========  ==========  ==========
+4.4 Self-test
+-------------
+
+With st high, the injector of the connected channel (a cap_cmim of about
+100 fF from a switched plate to WE) drives C·dV/dt into its electrode from
+the ramp pin. A ramp of 1.05 V/ms for 1 ms gives a 105 pA pulse, which
+reads as RT·105 pA at out. The injector capacitance moves by about 10 % over
+corners, so the ramp is set from a spare injector at each corner in the
+benches, and a system calibrates it the same way.
+
+5. Electrical characteristics
+=============================
+
+The table below gives the figures of the CI run of commit 300a99f on
+2026-12-23 (`.ci/run` on a clean clone, `signoff run` on every
+configuration), at the three sign-off corners: tt (3.3 V, 27 °C, typical
+passives), slow_cold (ss, 3.0 V, 0 °C, wcs passives, VDDD 1.08 V) and
+fast_hot (ff, 3.6 V, 70 °C, bcs passives, VDDD 1.32 V). Every figure is on
+transistors, with the core (four pixels and the shared segment) simulated
+as its extraction and the other blocks as schematics with estimated wire
+loads, unless it is marked model.
+
+==============================================  ========  ==========  ==========  ==========
+Characteristic                                  Limit     tt          slow_cold   fast_hot
+==============================================  ========  ==========  ==========  ==========
+Transimpedance, channel 0 (MΩ)                            68.01       90.41       46.16
+−3 dB bandwidth, Cin 10 pF (kHz)                ≥ 12      19.06       14.41       26.38
+Input noise, 10 Hz to 10 kHz, Cin 10 pF (pArms)  ≤ 20      9.75        8.49        12.08
+Nonlinearity over ±10 nA (% of 10 nA)           ≤ 1       0.028       0.18        0.0034
+Largest \|WE − VWE\| over ±10 nA (mV)           ≤ 15      0.054       0.0086      0.114
+Largest \|WE − VWE\|, VWE 1.1 and 1.4 V (mV)    ≤ 15      0.070       0.048       0.129
+Mf2 current at −10 nA (nA)                      ≥ 20      195.1       96.6        417.4
+Adjacent crosstalk at 10 kHz (dB)               ≤ −45     −104.5      −92.3       −98.1
+Scan reading error through the mux (% of 10 nA)  ≤ 2       0.028       0.41        0.0041
+Self-test error (%)                             ≤ 5       0.016       0.052       0.026
+Worst small-step overshoot, five loops (%)      ≤ 20      4.57        3.24        6.80
+Start-up supply current (µA)                    ≥ 5       31.2        21.1        53.9
+Start-up settling (µs)                          ≤ 500     223.6       268.3       191.8
+WE hold 2 ms after power-up (mV)                ≤ 15      0.052       0.0072      0.113
+First reading after power-up (% of 10 nA)       ≤ 2       0.0011      0.093       0.0036
+Power per channel, VDD and VDDD buffers (µW)    ≤ 40      26.63       21.2        35.0
+==============================================  ========  ==========  ==========  ==========
 
 Under mismatch at tt (30 fixed-seed samples, all of which gave figures), the
-transimpedance is 67.49 MΩ with a spread of 0.43 % (sigma/mean), the input
-offset has a mean of 0.061 nA and a sigma of 0.340 nA (mean ∓ 3 sigma from
--0.96 to 1.08 nA), and Mf2's current at -10 nA is 194.1 nA with a sigma of
-43.1 nA, so it keeps 64.9 nA at mean - 3 sigma.
+transimpedance is 67.49 MΩ with a spread of 0.43 % (sigma/mean, limit 2 %),
+the input offset has a mean of 0.061 nA and a sigma of 0.340 nA (mean ∓
+3 sigma from −0.96 to 1.08 nA, limit ±2 nA), and Mf2's current at −10 nA is
+194.1 nA with a sigma of 43.1 nA, so it keeps 64.9 nA at mean − 3 sigma.
 
-The power figure covers VDD and the output buffers and level shifters on
-VDDD. chsel itself runs in Icarus in these runs, so its own power is not
-included.
+The power figure is the average over a scan of the power drawn from VDD and
+by the kit output buffers and level shifters on VDDD, divided by four. chsel
+runs in Icarus in these runs, so its own power comes from the OpenROAD
+flow's power report (the flow bench of the same run): 3.07 µW for the whole
+controller at 1 MHz at the flow's fast corner (1.32 V, −40 °C, the higher of
+its two corners) with the flow's default switching activity, about 0.8 µW
+per channel more.
 
-.. image:: plots/chain_ac_tt.png
+The core layout passes DRC and LVS in the same run (`signoff run
+signoff/core.toml`), with an area of 72,868 µm² (238.8 × 305.2 µm).
 
-.. image:: plots/chain_noise_tt.png
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise figure is the .noise result of the readout with
+channel 0 connected, and the noise of the scanning cluster is taken to be
+that figure.
 
-The scan plot is segment 1 of the scan bench at tt in the same run: channel 0
-at -10 nA is connected first, sel then moves to channel 1 at +10 nA, and ready
-rises 72 clocks later. The shaded windows are the readings.
+6. Dynamic behaviour at full scale
+==================================
 
-.. image:: plots/scan_tt.png
+The step response and distortion below come from `make dynamics`
+(benches/dynamics.toml, run as `signoff sim benches/dynamics.toml step
+sine --corner C` on 2026-12-23 between 21:30 and 22:10 UTC), on transistors
+with the extracted core. The step is a full-scale input step with a 1 µs
+edge through the readout with Cin 10 pF, read at out with 50 pF and 1 MΩ;
+the figures are the worst of the four edges 0 → +10 nA → 0 → −10 nA → 0.
+The sine has an amplitude of 10 nA, and its harmonics come from a Fourier
+fit over whole periods after the start.
 
-The core layout (four pixels and the shared segment, 238.8 × 305.2 µm) is
-drawn by layout/core.tcl, DRC clean and LVS matched, from
-`signoff run signoff/core.toml` of 2026-12-23.
+================================  ==========  ==========  ==========
+Figure                            tt          slow_cold   fast_hot
+================================  ==========  ==========  ==========
+Rise, 10 to 90 % (µs)             18.59       24.82       13.30
+Settling to 1 % of the step (µs)  40.24       53.64       29.06
+1 kHz, H2 (dBc)                   −55.5       −50.7       −61.8
+1 kHz, H3 (dBc)                   −72.6       −64.1       −83.6
+1 kHz, THD (dBc)                  −55.4       −50.5       −61.7
+10 kHz, H2 (dBc)                  −38.7       −34.8       −43.9
+10 kHz, H3 (dBc)                  −63.0       −61.6       −69.5
+10 kHz, THD (dBc)                 −38.7       −34.8       −43.9
+================================  ==========  ==========  ==========
+
+Near the band edge the second harmonic is about ten times what the static
+nonlinearity predicts (1.8 % at slow_cold against 0.18 %), because the
+class-A poles move with the signal. The specification judges DC
+nonlinearity only. A system that reads fast full-scale signals near 10 kHz
+should band-limit them or budget this distortion.
+
+7. Model
+========
+
+maepix/model.py describes the readout as RT(f) = A(f)·B(f)·Zf(f) with its
+poles, an offset, and an input-referred noise made of the pixel's
+input-side current noise, the OTA voltage noise on Cin, the gain stage's
+noise referred through A and the TIA's through A·B. Every parameter comes
+from block runs at the bench's corner (the pixel from the extracted core,
+the gain stage, the mux, the TIA and the references), never from the chain
+itself, whose .noise in the same bench is the reference. The table below
+gives the model bench of the CI run named in section 5.
+
+====================================  ========  ==========  ==========  ==========
+Figure                                Limit     tt          slow_cold   fast_hot
+====================================  ========  ==========  ==========  ==========
+Model noise against .noise (%)        ≤ 15      0.42        0.69        0.24
+Model noise (pArms)                             9.71        8.44        12.06
+Model transimpedance (MΩ)                       68.03       90.63       46.10
+Model bandwidth (kHz)                           18.81       13.93       26.66
+Seal of 1.4 GΩ recovered (% error)    ≤ 5       0.40        0.31        0.58
+Membrane of 139.4 MΩ recovered (%)    ≤ 5       0.022       0.016       0.034
+====================================  ========  ==========  ==========  ==========
+
+The cell experiments drive the modelled readout, with its noise as a seeded
+record drawn from the model's own spectrum and its offset removed by the
+baseline, with 100 mV command steps ramped at 100 V/s (a tenth of the slew
+limit). The seal (pipette 14.4 MΩ and seal 1.4 GΩ, before break-in) and the
+membrane (after break-in, the pipette in series with 139.4 MΩ and 20 pF)
+are each found as dV/dI less the pipette, averaged over 80 step pairs. The
+long records of `make model-records` (outside CI) met at every step from 20
+to 100 mV; a 10 GΩ seal read with 20 mV steps needs about 800 step pairs to
+come within 5 % (design notes, section 4.2).
+
+8. Curves
+=========
+
+Every plot below was made by `make plots` from the CI run named in
+section 5, and names that run in its footer.
+
+The frequency response of channel 0 at the three corners, with the model
+beside the .ac result:
+
+.. image:: plots/frequency_response.png
+
+The input-referred noise spectrum with Cin 10 pF, with the model beside the
+.noise result:
+
+.. image:: plots/noise.png
+
+The DC transfer of channel 0 over ±10 nA and its residual after a best-fit
+line:
+
+.. image:: plots/dc_transfer.png
+
+A scan at tt: channel 0 at −10 nA is connected first, sel then moves to
+channel 1 at +10 nA, ready falls at once and rises 72 clocks later, and the
+shaded windows are the readings:
+
+.. image:: plots/scan.png
+
+A self-test at tt on channel 0, with the baseline and pulse windows shaded:
+
+.. image:: plots/selftest.png
+
+The supply current and the WE hold during the fast and the slow supply
+ramps at tt, VDDD first:
+
+.. image:: plots/startup.png
+
+The core layout (four pixels and the shared segment), drawn by
+layout/core.tcl:
 
 .. image:: plots/core_layout.png
 
-The input noise is dominated below 1 kHz by the flicker noise of the input
-sources of the pixel, and it meets the 10 pArms stretch goal at tt. Every
-open figure is listed with its reason in ``signoff/pending``.
-
-5. Changes from the published 0.5 µm design
+9. Changes from the published 0.5 µm design
 ===========================================
 
-The table below lists each change and its reason.
+The table below lists each change from the published design and its reason.
 
 =====================================  ==========================================================
 Change                                 Reason
 =====================================  ==========================================================
 SG13G2 with 3.3 V sg13_hv MOS          process of this IP
-Ib1 from 10 nA to 80 nA                10 pF at WE needs gm_f/Cin above the band
+Ib1 from 10 nA to about 38 nA          10 pF at WE needs gm_f/Cin above the band; a larger Ib1
+                                       spread the input offset beyond ±2 nA under mismatch
+                                       (design notes, section 3.5)
 lead resistor in series with CL        keeps the pixel loop first order at the OTA Gm that the
                                        noise budget needs
 gain stage in each channel before      the pixel output is never switched, and the mux carries

@@ -236,15 +236,18 @@ failing cases found there, in the same form as above.
    * - R23
      - Moving chsel into d_cosim left its kit cells unchecked.
      - minor
-     - The Icarus tests of the RTL and the gate-level netlist run in CI, and
-       a missing tool or netlist now fails them.
-     - tests/test_chsel.py
+     - The Icarus bench of the RTL and the gate-level netlist against a
+       reference model of chsel runs in CI, counts failures and unknown
+       outputs, and a missing tool or netlist fails it.
+     - logic bench (rows logic_bench and logic_reset) and the fault
+       ready_ungated
    * - R24
      - The scan's power leaves out chsel's own power.
      - minor
      - The figure covers VDD and the buffers and level shifters on VDDD, and
-       says so. chsel's power from the flow's report is not built yet.
-     - scan bench (power)
+       says so. The flow bench prints chsel's power from the flow's report,
+       which the datasheet adds.
+     - scan bench (power), flow bench (power_uw)
    * - F5
      - At fast_hot the pixel mirror could outrun Ib2 in the DC solve, and o1
        went to the rail, where the solver lost the point.
@@ -279,3 +282,66 @@ failing cases found there, in the same form as above.
        benches and held by the project rows class_a_margin and
        class_a_margin_mismatch (at least 20 nA).
      - dc bench at three corners; mismatch bench at tt
+
+4. Review of the corners and the core
+=====================================
+
+The landing that closed the corners, mismatch and the drawn core was read
+as its netlists, decks, layout script and plot, design notes and this
+table, and its whole-cluster waveforms at fast_hot. Its scans at three
+corners, the slow_cold chain and the core sign-off were run again and held,
+a full-scale sine near the band edge was run on the transistors, and the
+sign-off was run from a clean clone. The table below gives the findings in
+the same form as above. None reopens a met row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F9
+     - R3, R8 and R9 said that their crossings were not run, while the
+       design notes recorded all seven crossings, the start-up at VDDD
+       1.08 V included.
+     - minor
+     - Each entry names its run.
+     - this table (R3, R8, R9)
+   * - F10
+     - The committed noise spectrum had a white floor near 110 fA/rtHz
+       from 1 to 10 kHz, about 11 pArms alone against the 9.75 pArms in the
+       table beside it, and the change table gave Ib1 as 80 nA where the
+       circuit has about 38 nA.
+     - serious for a user
+     - Every plot and figure of the datasheet comes from one named run of
+       the current circuit, made by `make plots` from its output.
+     - datasheet and README from the CI run of commit 300a99f
+   * - F11
+     - The transistor benches alone filled CI's time (236 CPU minutes for
+       28.8 minutes of spec check, most of it in the 36 scan decks), before
+       the model, the logic bench, the flow and two faults were added.
+     - serious for the budget
+     - KLU in every readout transient deck that runs no noise analysis,
+       and the two configurations side by side; a cap of ngspice runs at
+       the core count and KLU in the power-ups were tried and dropped. No
+       state, corner, sample or reading was dropped (design notes 3.14).
+     - CI time of the CI run of commit 300a99f, row ci_time
+   * - F12
+     - A full-scale sine near the band edge gives a second harmonic about
+       ten times what the static nonlinearity predicts, because the
+       class-A poles move with the signal. No row is missed.
+     - minor, beyond the specification
+     - The datasheet gives the step response and the distortion at 1 kHz
+       and 10 kHz at each corner.
+     - `make dynamics` (benches/dynamics.toml), runs of 2026-12-23 21:30 to
+       22:10 UTC, datasheet section 6
+   * - F13
+     - maepix/segments.py took the power-up from maepix/settle.py, which
+       took the deck text and runner from segments.py.
+     - minor
+     - maepix/simulate.py holds the deck text, environment, runner, slots
+       and power-up, and both runners and the model import it.
+     - the import graph of maepix/ (commit 1149fab)

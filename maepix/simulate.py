@@ -13,13 +13,11 @@ settled, takes the node voltages at its end as .nodeset values, and then
 runs its own analyses, whose DC point then converges by Newton from that
 state. Any simulation error or transient fallback fails the run."""
 
-import fcntl
 import os
 import re
 import subprocess
 import sys
-from contextlib import contextmanager
-from time import monotonic, sleep
+from time import monotonic
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -114,37 +112,6 @@ def retry_text(text):
     return before_control(text, RETRY)
 
 
-# Every ngspice run of the project's benches holds one of SLOTS lock files
-# while it runs, so the benches that the sign-off tool starts side by side
-# never run more simulators at once than there are cores (design notes 3.14).
-SLOTS = os.cpu_count() or 1
-SLOT_FOLDER = os.path.join(ROOT, "build", "ngspice_slots")
-SLOT_POLL = 0.5
-
-
-@contextmanager
-def slot(folder=None, count=None):
-    """Hold one free slot of count lock files in folder until the block ends."""
-    folder = folder or SLOT_FOLDER
-    count = count or SLOTS
-    os.makedirs(folder, exist_ok=True)
-    first = os.getpid() % count
-    while True:
-        for index in range(count):
-            handle = open(os.path.join(folder, f"slot_{(first + index) % count}"), "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield
-            finally:
-                handle.close()
-            return
-        sleep(SLOT_POLL)
-
-
 def ngspice(name, work, text):
     """Run text as work/run.sp and return its log, failing on any error or
     transient fallback."""
@@ -152,8 +119,8 @@ def ngspice(name, work, text):
     with open(os.path.join(work, "run.sp"), "w") as handle:
         handle.write(text)
     log = os.path.join(work, "run.log")
-    with slot(), open(log, "w") as handle:
-        start = monotonic()
+    start = monotonic()
+    with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=handle,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     with open(log) as handle:
@@ -222,10 +189,9 @@ BYPASS = "cvwe_bypass vwe 0 100p"
 VWE_NODE = re.compile(r"^[a-z]\S*\s.*\bvwe\b", re.I | re.M)
 POWER_UPS = (("trap", "1e-4"), ("trap", "1e-5"), ("gear", "1e-5"), ("trap", "1e-6"),
              ("gear", "1e-4"))
-# The power-up runs no noise analysis, so it takes KLU, about 15 % less
-# time per point than Sparse on the readout.
+# The power-up stays on Sparse. With KLU 14 of 30 mismatch power-ups
+# stopped at vwe and ran again at a tighter tolerance (design notes 3.14).
 POWER_UP = """.option method={method} reltol={reltol}
-.option klu
 .control
 tran 1u {stop} {start} 1u uic
 set filetype=ascii

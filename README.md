@@ -23,13 +23,14 @@ cells sequences the mux and tells when a reading is valid.
 ## Results
 
 The figures below come from the CI run (`.ci/run` on a clean clone, which
-runs `signoff run` on every configuration) of commit 708a93f on 2026-12-23,
-started 13:19 UTC, at the corners tt, slow_cold and fast_hot. The core (four
+runs `signoff run` on every configuration) of commit 300a99f on 2026-12-23,
+started 22:20 UTC, at the corners tt, slow_cold and fast_hot. The core (four
 pixels and ota_shared) is simulated as its Magic extraction from
 layout/core.tcl; gain_stage, mux, tia, vref, injector, lu_guard and inv33 are
 schematics with estimated wire loads. The core layout figures come from
-`signoff run signoff/core.toml` in the same run. Rows not met or not built
-are listed with their reasons in `signoff/pending`.
+`signoff run signoff/core.toml` in the same run. The datasheet
+(`doc/datasheet.rst`) gives the same run with its curves. Rows not met are
+listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
@@ -54,17 +55,24 @@ are listed with their reasons in `signoff/pending`.
 | class_a_margin_mismatch, own row (nA, mean − 3σ) | ≥ 20 | 64.9 | | | met |
 | crosstalk, stretch (dB at 10 kHz) | ≤ −45 | −104.5 | −92.3 | −98.1 | met |
 | stability, five loops (% overshoot, worst) | ≤ 20 | 4.57 | 3.24 | 6.80 | met |
+| model_noise, model against .noise (%) | ≤ 15 | 0.42 | 0.69 | 0.24 | met (model) |
+| model_gigaseal, 1.4 GΩ recovered (% error) | ≤ 5 | 0.40 | 0.31 | 0.58 | met (model) |
+| model_membrane, 139.4 MΩ recovered (% error) | ≤ 5 | 0.022 | 0.016 | 0.034 | met (model) |
+| logic_bench, failures against the reference model | 0 | 0 | | | met (RTL and gate netlist) |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | met (RTL and gate netlist) |
+| flow_violations (count) | 0 | 0 | | | met (stock OpenROAD flow) |
+| flow_slack_slow, flow_slack_fast (ns, 5 % derate) | ≥ 0 | 0.314 slow, 0.101 fast | | | met |
 | core: DRC, LVS, area (µm²), WE hold (mV) | 0, match, ≤ 80,000, ≤ 15 | clean, match, 72,868, 0.114 worst | | | met on the extracted core |
-| model, logic and flow rows | | not built | | | open |
+| faults: startup_cut, tia_cf_long, ready_ungated, layout fault | caught | caught | | | met |
 
 Every bench runs from a true operating point. The scan, self-test and
 start-up benches run chsel's gate-level netlist in Icarus inside ngspice's
 d_cosim, with the clock pin driven by a pattern generator through 1 kΩ.
 The start-up decks ramp both supplies from 0 V inside the transient. The
 scan and self-test decks, and the readout benches (chain, dc, dc_range,
-mismatch, stability, crosstalk), first power the circuit up from 0 V and
-then converge their DC point by Newton from that state (`maepix/settle.py`,
-`maepix/segments.py`), and any run whose point came from ngspice's
+mismatch, stability, crosstalk, model), first power the circuit up from 0 V
+and then converge their DC point by Newton from that state
+(`maepix/simulate.py`), and any run whose point came from ngspice's
 transient fallback fails. The corner crossings (`make crossings`) are
 recorded in the design notes, section 3.4.
 
@@ -98,8 +106,12 @@ means that every failing item is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the netlists and runs the scan bench at tt, with its plot in `doc/plots/scan_tt.png` |
 | `make check` | builds everything from source, runs `signoff run` on every configuration in `signoff/`, runs the tests (`python3 -m pytest -q tests`) and prints `signoff/pending` |
+| `make sim` | builds the netlists and runs the scan bench at tt, with its plot in `doc/plots/scan.png` |
+| `make plots RUN=build/signoff/maepix LABEL="..."` | draws the datasheet's curves from a sign-off run into `doc/plots/` |
+| `make dynamics` | full-scale step response and distortion at three corners, outside CI, into `build/signoff/dynamics` |
+| `make model-records` | the model's long records (every command step, other cells, a long noise record) from the model bench's parameters, outside CI, into `build/model` |
+| `make flow` | chsel through the stock OpenROAD flow into `build/flow` |
 | `make crossings` | runs the benches of `benches/crossings.toml` at the corner crossings, outside CI, into `build/signoff/crossings` |
 
 `.ci/run` installs what the build uses and runs `make check`. The Python
