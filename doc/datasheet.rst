@@ -187,10 +187,12 @@ that figure.
 6. Dynamic behaviour at full scale
 ==================================
 
-The step response and distortion below come from `make dynamics`
-(benches/dynamics.toml, run as `signoff sim benches/dynamics.toml step
-sine --corner C` on 2026-12-23 between 21:30 and 22:10 UTC), on transistors
-with the extracted core. The step is a full-scale input step with a 1 µs
+The step response and distortion below come from the benches of `make
+dynamics` (benches/dynamics.toml), run as `signoff sim
+benches/dynamics.toml step sine --corner C` on 2026-12-23: tt and fast_hot
+between 21:30 and 21:51 UTC, slow_cold at 23:30 UTC on commit 848d920,
+which gave the same figures as its run of 21:26 UTC. They are on
+transistors with the extracted core. The step is a full-scale input step with a 1 µs
 edge through the readout with Cin 10 pF, read at out with 50 pF and 1 MΩ;
 the figures are the worst of the four edges 0 → +10 nA → 0 → −10 nA → 0.
 The sine has an amplitude of 10 nA, and its harmonics come from a Fourier

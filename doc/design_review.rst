@@ -318,7 +318,7 @@ the same form as above. None reopens a met row.
      - serious for a user
      - Every plot and figure of the datasheet comes from one named run of
        the current circuit, made by `make plots` from its output.
-     - datasheet and README from the CI run of commit 300a99f
+     - datasheet and README from the CI run of commit 848d920
    * - F11
      - The transistor benches alone filled CI's time (236 CPU minutes for
        28.8 minutes of spec check, most of it in the 36 scan decks), before
@@ -328,7 +328,7 @@ the same form as above. None reopens a met row.
        and the two configurations side by side; a cap of ngspice runs at
        the core count and KLU in the power-ups were tried and dropped. No
        state, corner, sample or reading was dropped (design notes 3.14).
-     - CI time of the CI run of commit 300a99f, row ci_time
+     - CI time of the CI runs of commits 300a99f and 848d920, row ci_time
    * - F12
      - A full-scale sine near the band edge gives a second harmonic about
        ten times what the static nonlinearity predicts, because the
@@ -336,8 +336,9 @@ the same form as above. None reopens a met row.
      - minor, beyond the specification
      - The datasheet gives the step response and the distortion at 1 kHz
        and 10 kHz at each corner.
-     - `make dynamics` (benches/dynamics.toml), runs of 2026-12-23 21:30 to
-       22:10 UTC, datasheet section 6
+     - the benches of `make dynamics` (benches/dynamics.toml), runs of
+       2026-12-23 21:30 to 21:51 UTC and, for slow_cold, 23:30 UTC;
+       datasheet section 6
    * - F13
      - maepix/segments.py took the power-up from maepix/settle.py, which
        took the deck text and runner from segments.py.
