@@ -133,34 +133,40 @@ benches, and a system calibrates it the same way.
 =============================
 
 The table below gives the figures of the CI run of commit 300a99f on
-2026-12-23 (`.ci/run` on a clean clone, `signoff run` on every
-configuration), at the three sign-off corners: tt (3.3 V, 27 °C, typical
+2026-12-23, started 22:20 UTC (`.ci/run` on a clean clone, `signoff run` on
+every configuration), at the three sign-off corners: tt (3.3 V, 27 °C, typical
 passives), slow_cold (ss, 3.0 V, 0 °C, wcs passives, VDDD 1.08 V) and
 fast_hot (ff, 3.6 V, 70 °C, bcs passives, VDDD 1.32 V). Every figure is on
 transistors, with the core (four pixels and the shared segment) simulated
 as its extraction and the other blocks as schematics with estimated wire
-loads, unless it is marked model.
+loads, unless it is marked model. That run failed one item: its stability
+bench at slow_cold timed out while it waited for a run slot, a scheme that
+was dropped after it (design notes, section 3.14). The slow_cold overshoot
+below comes from `signoff sim signoff/maepix.toml stability --corner
+slow_cold` on commit f8e67b4 (2026-12-24, 00:47 UTC). The circuit has not
+changed since commit 300a99f; the later commits change how the benches are
+run and scheduled, and no later CI run was completed.
 
-==============================================  ========  ==========  ==========  ==========
-Characteristic                                  Limit     tt          slow_cold   fast_hot
-==============================================  ========  ==========  ==========  ==========
-Transimpedance, channel 0 (MΩ)                            68.01       90.41       46.16
-−3 dB bandwidth, Cin 10 pF (kHz)                ≥ 12      19.06       14.41       26.38
+===============================================  ========  ==========  ==========  ==========
+Characteristic                                   Limit     tt          slow_cold   fast_hot
+===============================================  ========  ==========  ==========  ==========
+Transimpedance, channel 0 (MΩ)                             68.01       90.41       46.16
+−3 dB bandwidth, Cin 10 pF (kHz)                 ≥ 12      19.06       14.41       26.38
 Input noise, 10 Hz to 10 kHz, Cin 10 pF (pArms)  ≤ 20      9.75        8.49        12.08
-Nonlinearity over ±10 nA (% of 10 nA)           ≤ 1       0.028       0.18        0.0034
-Largest \|WE − VWE\| over ±10 nA (mV)           ≤ 15      0.054       0.0086      0.114
-Largest \|WE − VWE\|, VWE 1.1 and 1.4 V (mV)    ≤ 15      0.070       0.048       0.129
-Mf2 current at −10 nA (nA)                      ≥ 20      195.1       96.6        417.4
-Adjacent crosstalk at 10 kHz (dB)               ≤ −45     −104.5      −92.3       −98.1
+Nonlinearity over ±10 nA (% of 10 nA)            ≤ 1       0.028       0.18        0.0034
+Largest \|WE − VWE\| over ±10 nA (mV)            ≤ 15      0.054       0.0086      0.114
+Largest \|WE − VWE\|, VWE 1.1 and 1.4 V (mV)     ≤ 15      0.070       0.048       0.129
+Mf2 current at −10 nA (nA)                       ≥ 20      195.1       96.6        417.4
+Adjacent crosstalk at 10 kHz (dB)                ≤ −45     −104.5      −92.3       −98.1
 Scan reading error through the mux (% of 10 nA)  ≤ 2       0.028       0.41        0.0041
-Self-test error (%)                             ≤ 5       0.016       0.052       0.026
-Worst small-step overshoot, five loops (%)      ≤ 20      4.57        3.24        6.80
-Start-up supply current (µA)                    ≥ 5       31.2        21.1        53.9
-Start-up settling (µs)                          ≤ 500     223.6       268.3       191.8
-WE hold 2 ms after power-up (mV)                ≤ 15      0.052       0.0072      0.113
-First reading after power-up (% of 10 nA)       ≤ 2       0.0011      0.093       0.0036
-Power per channel, VDD and VDDD buffers (µW)    ≤ 40      26.63       21.2        35.0
-==============================================  ========  ==========  ==========  ==========
+Self-test error (%)                              ≤ 5       0.016       0.052       0.026
+Worst small-step overshoot, five loops (%)       ≤ 20      4.57        3.24        6.80
+Start-up supply current (µA)                     ≥ 5       31.2        21.1        53.9
+Start-up settling (µs)                           ≤ 500     223.6       268.3       191.8
+WE hold 2 ms after power-up (mV)                 ≤ 15      0.052       0.0072      0.113
+First reading after power-up (% of 10 nA)        ≤ 2       0.0011      0.093       0.0036
+Power per channel, VDD and VDDD buffers (µW)     ≤ 40 tt   26.63       16.89       49.15
+===============================================  ========  ==========  ==========  ==========
 
 Under mismatch at tt (30 fixed-seed samples, all of which gave figures), the
 transimpedance is 67.49 MΩ with a spread of 0.43 % (sigma/mean, limit 2 %),
@@ -169,7 +175,9 @@ the input offset has a mean of 0.061 nA and a sigma of 0.340 nA (mean ∓
 194.1 nA with a sigma of 43.1 nA, so it keeps 64.9 nA at mean − 3 sigma.
 
 The power figure is the average over a scan of the power drawn from VDD and
-by the kit output buffers and level shifters on VDDD, divided by four. chsel
+by the kit output buffers and level shifters on VDDD, divided by four. The
+specification holds it at typical. At fast_hot (3.6 V, 70 °C, bcs rhigh)
+the bias currents, which scale as T/R, raise it to 49.15 µW per channel. chsel
 runs in Icarus in these runs, so its own power comes from the OpenROAD
 flow's power report (the flow bench of the same run): 3.07 µW for the whole
 controller at 1 MHz at the flow's fast corner (1.32 V, −40 °C, the higher of

@@ -318,7 +318,7 @@ the same form as above. None reopens a met row.
      - serious for a user
      - Every plot and figure of the datasheet comes from one named run of
        the current circuit, made by `make plots` from its output.
-     - datasheet and README from the CI run of commit 848d920
+     - datasheet and README from the CI run of commit 300a99f
    * - F11
      - The transistor benches alone filled CI's time (236 CPU minutes for
        28.8 minutes of spec check, most of it in the 36 scan decks), before
@@ -328,7 +328,7 @@ the same form as above. None reopens a met row.
        and the two configurations side by side; a cap of ngspice runs at
        the core count and KLU in the power-ups were tried and dropped. No
        state, corner, sample or reading was dropped (design notes 3.14).
-     - CI time of the CI runs of commits 300a99f and 848d920, row ci_time
+     - CI time of the CI runs of commits 300a99f, 848d920 and f8e67b4, row ci_time
    * - F12
      - A full-scale sine near the band edge gives a second harmonic about
        ten times what the static nonlinearity predicts, because the

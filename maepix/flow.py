@@ -4,17 +4,8 @@
 """python3 -m maepix.flow
 
 A command bench of the sign-off tool. Runs OpenROAD-flow-scripts on chsel
-with flow/config.mk in $SIGNOFF_DIR/orfs, then prints the figures of its
-final reports:
-
-    violations     detailed-route DRC violations left after the last
-                   iteration, plus nets that break the antenna rule, plus
-                   max slew, max capacitance and max fanout violations
-    slack_slow_ns  worst of setup (with recovery) and hold (with removal)
-                   slack at the slow corner
-    slack_fast_ns  the same at the fast corner
-    power_uw       total power at 1 MHz, at whichever of the two corners
-                   gives more"""
+with flow/config.mk in $SIGNOFF_DIR/orfs and prints the figures of its
+final reports."""
 
 import os
 import re
@@ -179,7 +170,11 @@ def read(path):
 
 
 def figures(logs, reports):
-    """The bench's figures from the flow's logs and reports."""
+    """The bench's figures from the flow's logs and reports. violations adds
+    the detailed router's last DRC count, the nets that break the antenna
+    rule and the max slew, capacitance and fanout violations; each slack is
+    the worst of setup and hold at its corner; power_uw is the total power
+    at 1 MHz at whichever corner gives more."""
     route_log = read(logs / "5_2_route.log")
     finish = read(reports / "6_finish.rpt")
     slacks = corner_slacks(read(reports / "6_corner_slack.rpt"))

@@ -24,7 +24,12 @@ cells sequences the mux and tells when a reading is valid.
 
 The figures below come from the CI run (`.ci/run` on a clean clone, which
 runs `signoff run` on every configuration) of commit 300a99f on 2026-12-23,
-started 22:20 UTC, at the corners tt, slow_cold and fast_hot. The core (four
+started 22:20 UTC, at the corners tt, slow_cold and fast_hot. That run failed
+one item, the stability bench at slow_cold, which timed out waiting for a
+run slot (a scheme dropped after it, design notes 3.14); its figure below
+comes from `signoff sim signoff/maepix.toml stability --corner slow_cold` on
+commit f8e67b4. The circuit has not changed since 300a99f, and no later CI
+run was completed. The core (four
 pixels and ota_shared) is simulated as its Magic extraction from
 layout/core.tcl; gain_stage, mux, tia, vref, injector, lu_guard and inv33 are
 schematics with estimated wire loads. The core layout figures come from
