@@ -14,7 +14,6 @@ import numpy as np
 
 from maepix import measure as m
 from maepix import simulate
-from maepix.settle import settled_run
 
 # ---------------------------------------------------------------------------
 # Schedules
@@ -192,7 +191,7 @@ def _print(figures):
 
 
 def step():
-    settled_run("dynamics_step")
+    simulate.settled_run("dynamics_step")
     folder = simulate.environment()[0]
     _print(step_figures(m.read_wrdata(os.path.join(folder, "dynamics_step.dat"), ["out", "we0"])))
 

@@ -510,15 +510,6 @@ def error_percent(found, true):
 # Bench
 # ---------------------------------------------------------------------------
 
-def settled_run(name, work):
-    """Power the deck up in work, then run it from that state."""
-    _, header, netlist = simulate.environment()
-    os.makedirs(work, exist_ok=True)
-    deck = simulate.flat_core_names(simulate.deck_text(name, header, netlist, work), netlist)
-    nodeset = simulate.power_up(work, deck, name)
-    return simulate.ngspice(name, work, simulate.with_nodeset(deck, nodeset))
-
-
 def write_csv(path, header, columns):
     with open(path, "w") as handle:
         handle.write(header + "\n")
@@ -531,8 +522,8 @@ def bench():
     blocks_folder = os.path.join(folder, "blocks")
     chain_folder = os.path.join(folder, "chain")
     with ThreadPoolExecutor(2) as pool:
-        blocks_run = pool.submit(settled_run, BLOCKS_DECK, blocks_folder)
-        chain_run = pool.submit(settled_run, "chain", chain_folder)
+        blocks_run = pool.submit(simulate.settled_run, BLOCKS_DECK, blocks_folder)
+        chain_run = pool.submit(simulate.settled_run, "chain", chain_folder)
     blocks_log, chain_log = blocks_run.result(), chain_run.result()
 
     model = blocks_model(blocks_folder, blocks_log)

@@ -13,15 +13,6 @@ from maepix import post
 from maepix import simulate
 
 
-def settled_run(name):
-    """Power up, then run the bench's deck in $SIGNOFF_DIR from the settled
-    state. Returns the deck's log."""
-    folder, header, netlist = simulate.environment()
-    deck = simulate.flat_core_names(simulate.deck_text(name, header, netlist, folder), netlist)
-    nodeset = simulate.power_up(folder, deck, name)
-    return simulate.ngspice(name, folder, simulate.with_nodeset(deck, nodeset))
-
-
 def echoed(output, names):
     """Print the figures that a deck echoed, each exactly once."""
     for name in names:
@@ -29,12 +20,12 @@ def echoed(output, names):
 
 
 BENCHES = {
-    "chain": lambda: echoed(settled_run("chain"), ["rt_mohm", "bw_khz", "noise_parms"]),
-    "crosstalk": lambda: echoed(settled_run("crosstalk"), ["xtalk_db"]),
-    "dc": lambda: (settled_run("dc"), post.dc()),
-    "dc_range": lambda: (settled_run("dc_range"), post.dc_range()),
-    "mismatch": lambda: (settled_run("mismatch"), post.mismatch()),
-    "stability": lambda: (settled_run("stability"), post.stability()),
+    "chain": lambda: echoed(simulate.settled_run("chain"), ["rt_mohm", "bw_khz", "noise_parms"]),
+    "crosstalk": lambda: echoed(simulate.settled_run("crosstalk"), ["xtalk_db"]),
+    "dc": lambda: (simulate.settled_run("dc"), post.dc()),
+    "dc_range": lambda: (simulate.settled_run("dc_range"), post.dc_range()),
+    "mismatch": lambda: (simulate.settled_run("mismatch"), post.mismatch()),
+    "stability": lambda: (simulate.settled_run("stability"), post.stability()),
 }
 
 

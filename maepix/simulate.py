@@ -341,6 +341,18 @@ def powered_up(name):
     return power_up(work, deck, name, s.POWER_UP_TIME)
 
 
+
+def settled_run(name, work=None):
+    """Power deck name up in work ($SIGNOFF_DIR by default), then run it from
+    that state. Returns the deck's log."""
+    folder, header, netlist = environment()
+    work = work or folder
+    os.makedirs(work, exist_ok=True)
+    deck = flat_core_names(deck_text(name, header, netlist, work), netlist)
+    nodeset = power_up(work, deck, name)
+    return ngspice(name, work, with_nodeset(deck, nodeset))
+
+
 # ---------------------------------------------------------------------------
 # Deck logs
 # ---------------------------------------------------------------------------
