@@ -128,16 +128,16 @@ def pins(pattern, selects, st_changes):
 IDLE_WORDS = {0: "at zero", +1: "at +10 nA", -1: "at -10 nA"}
 
 
-def scan_deck(name, channel, idle):
-    previous = s.scan_previous(channel)
-    text = clocked(name, f"scan of channel {channel} after channel {previous}, "
+def scan_deck(name, idle):
+    order = ", ".join(str(channel) for channel in s.SCAN_CHANNELS)
+    text = clocked(name, f"scan of channels {order} in turn, "
                          f"idle channels {IDLE_WORDS[idle]}")
     text += section("Input currents, zero at the DC point")
     for k in range(4):
-        changes = [(time, levels[k]) for time, levels in s.scan_inputs(channel, idle)]
+        changes = [(time, levels[k]) for time, levels in s.scan_inputs(idle)]
         text += f"i_in{k} 0 we{k} {pwl(steps(0.0, changes, s.INPUT_EDGE))}\n"
     text += "rramp ramp 0 1k\n"
-    text += pins("scan_clock.txt", [(0.0, previous), (s.SCAN_CHANGE, channel)], [])
+    text += pins("scan_clock.txt", s.scan_selects(), [])
     text += section("Run")
     text += "* i(vdd) and i(vddd) give the power of the analog part and of the kit\n"
     text += "* buffers and level shifters on VDDD. chsel's own power is not in them.\n"
@@ -273,7 +273,7 @@ def release_pwl(points):
 # Decks
 # ---------------------------------------------------------------------------
 
-DECKS = {name: (scan_deck, (channel, idle)) for name, channel, idle in s.scan_decks()}
+DECKS = {name: (scan_deck, (idle,)) for name, idle in s.scan_decks()}
 DECKS.update({f"selftest_{k}": (selftest_deck, (k,)) for k in range(4)})
 DECKS["selftest_cal"] = (selftest_cal_deck, (None,))
 DECKS.update({f"startup_{case}": (startup_deck, (case,)) for case in s.STARTUP_CASES})

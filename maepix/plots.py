@@ -36,7 +36,7 @@ EXTRACTED = "transistors with the extracted core"
 LOADS = "channel 0, Cin 10 pF, out into 50 pF || 1 Mohm"
 
 # deck folders inside the whole-cluster benches
-SCAN_DECK = ("scan_1", 1, 0)
+SCAN_DECK = ("scan", 1, 0)
 SELFTEST_DECK = "selftest_0"
 STARTUP_DECKS = (("fast", "startup_fast_vddd_first"), ("slow", "startup_slow_vddd_first"))
 
@@ -232,6 +232,10 @@ def scan(run, label, folder):
     deck, channel, idle = SCAN_DECK
     columns = record(run, "scan", deck, "scan.dat", ["out", "ready", "idd", "iddd", "vdd", "vddd"],
                      s.scan_stop())
+    # the segment of channel in the deck that walks all four
+    start = s.scan_change(channel) - s.SCAN_LEAD
+    keep = (columns["scale"] >= start) & (columns["scale"] <= start + s.SCAN_SEGMENT)
+    columns = {name: values[keep] for name, values in columns.items()}
     time = columns["scale"] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2),
                                          gridspec_kw={"height_ratios": [3, 1]})

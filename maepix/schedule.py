@@ -36,10 +36,15 @@ RESET_RELEASE = 20e-6
 # Scan
 # ---------------------------------------------------------------------------
 
-# Level of every idle channel in each scan deck of a channel, in units of
-# full scale, by the suffix of the deck's name.
+# Each scan deck walks the four channels in turn, 0 to 3, and reads each
+# one after the channel before it (3 before 0), with every idle channel at
+# one level, given in units of full scale by the suffix of the deck's name.
+# One deck runs 400 clock cycles for the four changes where a deck for each
+# change ran 160, so the three decks run 1,200 cycles in place of 1,920
+# (design notes 3.15).
 SCAN_IDLE = {"": 0, "_idle_high": +1, "_idle_low": -1}
 
+# Times of the segment of channel 0; channel k's segment is k segments later.
 SCAN_CHANGE = RESET_RELEASE + (CHANGE_BURST + 2) * CLOCK_PERIOD
 SCAN_FIRST_WINDOW = (SCAN_CHANGE + 82e-6, SCAN_CHANGE + 95e-6)
 SCAN_STATES_START = SCAN_CHANGE + 100e-6
@@ -51,15 +56,31 @@ SCAN_WINDOW = (60e-6, 77e-6)
 # channel's baseline.
 SCAN_STATES = (("zero", 0), ("high", +1), ("low", -1))
 
+# The inputs of a segment step this long before its change of sel, while
+# the channel before is still read, so the output settles on that channel's
+# new level first. A segment runs from that step to its last reading.
+SCAN_LEAD = SCAN_CHANGE - INPUT_START
+SCAN_SEGMENT = SCAN_LEAD + (SCAN_STATES_START - SCAN_CHANGE) + len(SCAN_STATES) * SCAN_SLOT
+SCAN_CHANNELS = (0, 1, 2, 3)
+
 
 def scan_decks():
-    """(name, channel, idle level) of every scan deck."""
-    return [(f"scan_{channel}{suffix}", channel, idle)
-            for channel in range(4) for suffix, idle in SCAN_IDLE.items()]
+    """(name, idle level) of every scan deck."""
+    return [(f"scan{suffix}", idle) for suffix, idle in SCAN_IDLE.items()]
 
 
 def scan_previous(channel):
     return (channel + 3) % 4
+
+
+def scan_shift(channel):
+    """Start of channel's segment after that of channel 0."""
+    return SCAN_CHANNELS.index(channel) * SCAN_SEGMENT
+
+
+def scan_change(channel):
+    """Time at which sel changes to channel."""
+    return SCAN_CHANGE + scan_shift(channel)
 
 
 def scan_first(channel, idle):
@@ -71,34 +92,54 @@ def scan_first(channel, idle):
     return -1 if channel % 2 == 0 else +1
 
 
-def scan_inputs(channel, idle):
+def scan_first_levels(channel, idle):
+    """Current of each channel from the start of channel's segment to its
+    first state."""
+    levels = [idle * FULL_SCALE] * 4
+    levels[scan_previous(channel)] = -scan_first(channel, idle) * FULL_SCALE
+    levels[channel] = scan_first(channel, idle) * FULL_SCALE
+    return levels
+
+
+def scan_inputs(idle):
     """(time, [current of each channel]) steps of one scan deck."""
-    first = [idle * FULL_SCALE] * 4
-    first[scan_previous(channel)] = -scan_first(channel, idle) * FULL_SCALE
-    first[channel] = scan_first(channel, idle) * FULL_SCALE
-    steps = [(INPUT_START, first)]
-    for index, (_, own) in enumerate(SCAN_STATES):
-        levels = [idle * FULL_SCALE] * 4
-        levels[channel] = own * FULL_SCALE
-        steps.append((SCAN_STATES_START + index * SCAN_SLOT, levels))
+    steps = []
+    for channel in SCAN_CHANNELS:
+        shift = scan_shift(channel)
+        steps.append((INPUT_START + shift, scan_first_levels(channel, idle)))
+        for index, (_, own) in enumerate(SCAN_STATES):
+            levels = [idle * FULL_SCALE] * 4
+            levels[channel] = own * FULL_SCALE
+            steps.append((SCAN_STATES_START + shift + index * SCAN_SLOT, levels))
     return steps
 
 
 def scan_readings(channel, idle):
-    """(label, start, stop, read-channel current) of every reading of a deck."""
-    readings = [("first", *SCAN_FIRST_WINDOW, scan_first(channel, idle) * FULL_SCALE)]
+    """(label, start, stop, read-channel current) of every reading of channel
+    in the deck of idle level idle."""
+    shift = scan_shift(channel)
+    readings = [("first", SCAN_FIRST_WINDOW[0] + shift, SCAN_FIRST_WINDOW[1] + shift,
+                 scan_first(channel, idle) * FULL_SCALE)]
     for index, (label, own) in enumerate(SCAN_STATES):
-        start = SCAN_STATES_START + index * SCAN_SLOT
+        start = SCAN_STATES_START + shift + index * SCAN_SLOT
         readings.append((label, start + SCAN_WINDOW[0], start + SCAN_WINDOW[1], own * FULL_SCALE))
     return readings
 
 
+def scan_selects():
+    """(time, channel) of sel: the channel before channel 0 through reset,
+    then each channel at its change."""
+    return [(0.0, scan_previous(SCAN_CHANNELS[0]))] + [(scan_change(channel), channel)
+                                                       for channel in SCAN_CHANNELS]
+
+
 def scan_bursts():
-    return [(RESET_RELEASE, CHANGE_BURST), (SCAN_CHANGE, CHANGE_BURST)]
+    return [(RESET_RELEASE, CHANGE_BURST)] + [(scan_change(channel), CHANGE_BURST)
+                                              for channel in SCAN_CHANNELS]
 
 
 def scan_stop():
-    return SCAN_STATES_START + len(SCAN_STATES) * SCAN_SLOT
+    return scan_change(SCAN_CHANNELS[-1]) + SCAN_SEGMENT - SCAN_LEAD
 
 
 # ---------------------------------------------------------------------------

@@ -24,14 +24,15 @@ from maepix.simulate import powered_up, printed_value, run_decks
 # ---------------------------------------------------------------------------
 
 def scan_deck_readings(columns, channel, idle, vddd):
-    """{label: volts} of one scan deck. ready must be high for the channel
-    before, fall within 0.2 us of the change of sel and be high over every
-    reading window."""
+    """{label: volts} of channel in one scan deck. ready must be high for the
+    channel before, fall within 0.2 us of the change of sel to channel and
+    be high over every reading window."""
     time, out, ready = columns["scale"], columns["out"], columns["ready"]
-    before = (time >= s.SCAN_CHANGE - 6e-6) & (time <= s.SCAN_CHANGE - 1e-6)
+    change = s.scan_change(channel)
+    before = (time >= change - 6e-6) & (time <= change - 1e-6)
     if not np.any(before) or ready[before].min() < 0.7 * vddd:
         raise m.MeasureError(f"channel {channel}: ready was not high before the change of sel")
-    stale = (time >= s.SCAN_CHANGE + 0.2e-6) & (time <= s.SCAN_CHANGE + 2e-6)
+    stale = (time >= change + 0.2e-6) & (time <= change + 2e-6)
     if not np.any(stale) or ready[stale].max() > 0.3 * vddd:
         raise m.MeasureError(f"channel {channel}: ready stayed high after the change of sel")
     readings = {}
@@ -48,7 +49,7 @@ def scan_errors(decks):
     transimpedance. decks maps (channel, idle) to its readings. Each reading
     is taken on the zero-input reading of its channel with idle channels at
     zero, and scaled by channel 0's transimpedance from that deck."""
-    wanted = {(channel, idle) for _, channel, idle in s.scan_decks()}
+    wanted = {(channel, idle) for _, idle in s.scan_decks() for channel in s.SCAN_CHANNELS}
     if set(decks) != wanted:
         raise m.MeasureError(f"scan decks missing: {sorted(wanted - set(decks))}")
     zero = decks[(0, 0)]
@@ -76,13 +77,14 @@ def deck_power(columns, start):
 
 def scan(folders):
     decks, powers = {}, []
-    for name, channel, idle in s.scan_decks():
+    for name, idle in s.scan_decks():
         columns = m.read_wrdata(os.path.join(folders[name], "scan.dat"),
                                 ["out", "ready", "idd", "iddd", "vdd", "vddd"])
         if columns["scale"][-1] < s.scan_stop() * 0.999:
             raise m.MeasureError(f"{name}: the record ends early")
         vddd = float(columns["vddd"][-1])
-        decks[(channel, idle)] = scan_deck_readings(columns, channel, idle, vddd)
+        for channel in s.SCAN_CHANNELS:
+            decks[(channel, idle)] = scan_deck_readings(columns, channel, idle, vddd)
         powers.append(deck_power(columns, s.RESET_RELEASE))
     error, gain = scan_errors(decks)
     print(f"error_pct = {error:.6g}")
@@ -220,8 +222,8 @@ def startup(folders):
 
 STARTUP_DECKS = [f"startup_{case}" for case in s.STARTUP_CASES] + ["startup_release"]
 BENCHES = {
-    "scan": lambda: scan(run_decks([name for name, _, _ in s.scan_decks()],
-                                   nodeset=powered_up("scan_0"))),
+    "scan": lambda: scan(run_decks([name for name, _ in s.scan_decks()],
+                                   nodeset=powered_up("scan"))),
     "selftest": lambda: selftest(run_selftest()),
     "startup": lambda: startup(run_decks(STARTUP_DECKS)),
 }

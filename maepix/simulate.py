@@ -152,12 +152,123 @@ def run_deck(name, folder, header, netlist, params=None, nodeset=None):
     return work
 
 
+# ---------------------------------------------------------------------------
+# Parallel unit devices of the drawn core
+# ---------------------------------------------------------------------------
+
+# The extraction of the drawn core lists every unit transistor on its own:
+# 1,851 hv MOS devices that fall into 282 sets with the same model, size and
+# the same drain, gate, source and bulk nets. Each set is simulated as one
+# device with m equal to its count, and with the mean of its units' junction
+# areas and perimeters, which keeps their sums. That is the same circuit
+# (the units see the same terminal voltages), at about a third of the
+# devices the solver evaluates at every point (design notes 3.15). In a
+# mismatch sample the merged device takes one draw, whose threshold spread
+# the kit scales by 1/sqrt(m W L) as the mean of m unit draws would be.
+DRAWN = "core"
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+JUNCTION = ("ad", "as", "pd", "ps")
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?\d+)?)(f|p|n|u|m|)$", re.I)
+
+
+def si_value(text):
+    """A SPICE number with an optional f, p, n, u or m suffix."""
+    found = NUMBER.match(text)
+    if not found:
+        raise m.MeasureError(f"cannot read the number '{text}'")
+    return float(found.group(1)) * SI[found.group(2).lower()]
+
+
+def merged_devices(lines):
+    """The lines of one subcircuit body with parallel MOS units merged. A
+    unit is merged only with units of the same model, nets (in order),
+    parameters other than the junction ones, and the same junction
+    parameters given."""
+    groups, order = {}, []
+    for line in lines:
+        words = line.split()
+        if not line.startswith(("x", "X")) or len(words) < 6 or words[5].lower() not in MOS:
+            order.append(line)
+            continue
+        params = {}
+        for word in words[6:]:
+            key, sep, value = word.partition("=")
+            if not sep or not value:
+                raise m.MeasureError(f"cannot read the device line '{line[:60]}'")
+            params[key.lower()] = value
+        count = si_value(params.pop("m", "1"))
+        given = tuple(name for name in JUNCTION if name in params)
+        rest = tuple((name, value) for name, value in params.items() if name not in JUNCTION)
+        key = (tuple(word.lower() for word in words[1:6]), tuple(sorted(rest)), given)
+        if key not in groups:
+            groups[key] = {"name": words[0], "count": 0.0, "rest": rest,
+                           "sums": dict.fromkeys(given, 0.0)}
+            order.append(key)
+        group = groups[key]
+        group["count"] += count
+        for name in given:
+            group["sums"][name] += count * si_value(params[name])
+    merged = []
+    for item in order:
+        if isinstance(item, str):
+            merged.append(item)
+            continue
+        group = groups[item]
+        words = [group["name"], *item[0]]
+        words += [f"{name}={total / group['count']:.6g}" for name, total in group["sums"].items()]
+        words += [f"{name}={value}" for name, value in group["rest"]]
+        words.append(f"m={group['count']:g}")
+        merged.append(" ".join(words))
+    return merged
+
+
+def merged_netlist(netlist, folder):
+    """A copy of the tool's cell netlist in folder whose drawn core has its
+    parallel units merged. Written under another name and renamed into
+    place, so a deck that starts meanwhile reads a whole file."""
+    path = os.path.join(folder, "cells_merged.spice")
+    try:
+        with open(netlist) as handle:
+            lines = handle.read().split("\n")
+    except OSError as error:
+        raise m.MeasureError(f"{netlist}: {error}") from error
+    if any(line.startswith("+") for line in lines):
+        raise m.MeasureError(f"{netlist}: continuation lines are not read")
+    out, body, inside = [], [], False
+    for line in lines:
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1] == DRAWN:
+            inside = True
+            out.append(line)
+        elif inside and words[:1] and words[0].lower() == ".subckt":
+            raise m.MeasureError(f"{netlist}: the subcircuit {DRAWN} has no .ends")
+        elif inside and words[:1] and words[0].lower() == ".ends":
+            out += merged_devices(body) + [line]
+            body, inside = [], False
+        elif inside:
+            body.append(line)
+        else:
+            out.append(line)
+    if inside:
+        raise m.MeasureError(f"{netlist}: the subcircuit {DRAWN} has no .ends")
+    temporary = f"{path}.{os.getpid()}"
+    with open(temporary, "w") as handle:
+        handle.write("\n".join(out))
+    os.replace(temporary, path)
+    return path
+
+
 def environment():
+    """The bench's folder, the tool's header and the cell netlist, with the
+    drawn core's parallel units merged."""
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     values = [os.environ.get(name) for name in names]
     if not all(values):
         raise m.MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    return values
+    folder, header, netlist = values
+    os.makedirs(folder, exist_ok=True)
+    return folder, header, merged_netlist(netlist, folder)
 
 
 def run_decks(names, params=None, nodeset=None):

@@ -57,7 +57,7 @@ def test_clock_edges_rise_mid_cycle_and_fall_at_its_end():
 
 def test_clocked_decks_take_the_clock_from_a_pattern():
     for name in make_cluster_decks.DECKS:
-        if name.startswith(("scan_", "selftest_")) and name != "selftest_cal":
+        if name.startswith(("scan", "selftest_")) and name != "selftest_cal":
             text = read(name)
             pattern = "scan_clock.txt" if name.startswith("scan") else "selftest_clock.txt"
             assert f'input_file="$ROOT/benches/{pattern}"' in text
@@ -67,13 +67,13 @@ def test_clocked_decks_take_the_clock_from_a_pattern():
 
 def test_no_cluster_deck_is_left_over():
     found = {os.path.basename(path)[:-3]
-             for pattern in ("scan_*.sp", "selftest_*.sp", "startup_*.sp")
+             for pattern in ("scan*.sp", "selftest_*.sp", "startup_*.sp")
              for path in glob.glob(os.path.join(ROOT, "benches", pattern))}
     assert found == set(make_cluster_decks.DECKS)
 
 
 def test_runner_knows_every_deck():
-    names = {name for name, _, _ in s.scan_decks()} | set(segments.STARTUP_DECKS)
+    names = {name for name, _ in s.scan_decks()} | set(segments.STARTUP_DECKS)
     names |= {f"selftest_{k}" for k in range(4)} | {"selftest_cal"}
     assert names == set(make_cluster_decks.DECKS)
 
@@ -100,27 +100,59 @@ def test_startup_decks_ramp_from_zero_without_operating_point():
 # Schedules
 # ---------------------------------------------------------------------------
 
+def level_at(steps, time, channel):
+    """Current of channel at time from (time, levels) steps."""
+    level = 0.0
+    for start, levels in steps:
+        if start <= time:
+            level = levels[channel]
+    return level
+
+
 def test_scan_reads_every_channel_after_ready():
-    for _, channel, idle in s.scan_decks():
-        readings = s.scan_readings(channel, idle)
-        assert readings[0][1] > s.SCAN_CHANGE + 80 * s.CLOCK_PERIOD
-        assert [label for label, *_ in readings] == ["first", "zero", "high", "low"]
-        first = s.scan_inputs(channel, idle)[0][1]
-        # the channel read before carries the opposite full scale
-        assert first[s.scan_previous(channel)] == -first[channel] != 0
-        assert readings[0][3] == first[channel]
-        for k in range(4):
-            if k not in (channel, s.scan_previous(channel)):
-                assert first[k] == idle * s.FULL_SCALE
-    assert all(count >= 80 for _, count in s.scan_bursts())
+    changes = [time for time, _ in s.scan_selects()[1:]]
+    bursts = dict(s.scan_bursts())
+    for _, idle in s.scan_decks():
+        inputs = s.scan_inputs(idle)
+        for channel in s.SCAN_CHANNELS:
+            change = s.scan_change(channel)
+            readings = s.scan_readings(channel, idle)
+            # a burst of 80 clocks starts at the change, and every reading
+            # comes after it and before the next change
+            assert bursts[change] >= 80
+            assert all(change + 80 * s.CLOCK_PERIOD < start < stop for _, start, stop, _ in readings)
+            later = [time for time in changes if time > change]
+            assert all(stop < later[0] for _, _, stop, _ in readings) if later else True
+            assert [label for label, *_ in readings] == ["first", "zero", "high", "low"]
+            # over the change the channel read before carries the opposite
+            # full scale, set the lead time before, and the rest are idle
+            for time in (change - s.SCAN_LEAD + 2 * s.INPUT_EDGE, change, readings[0][2]):
+                first = [level_at(inputs, time, k) for k in range(4)]
+                previous = s.scan_previous(channel)
+                assert first[previous] == -first[channel] != 0
+                assert readings[0][3] == first[channel]
+                for k in range(4):
+                    if k not in (channel, previous):
+                        assert first[k] == idle * s.FULL_SCALE
+            # each state holds over its window, the other channels idle
+            for label, start, stop, current in readings[1:]:
+                for time in (start, stop):
+                    assert level_at(inputs, time, channel) == current
+                    assert all(level_at(inputs, time, k) == idle * s.FULL_SCALE
+                               for k in range(4) if k != channel)
     assert s.SCAN_CHANGE - s.RESET_RELEASE > 80 * s.CLOCK_PERIOD
+    # the lead before a change falls after the last reading of the segment before
+    assert s.scan_readings(0, 0)[-1][2] < s.scan_change(1) - s.SCAN_LEAD
 
 
 def test_scan_decks_cover_idle_channels_at_both_full_scales():
     decks = s.scan_decks()
-    assert len(decks) == 12
-    assert {idle for _, _, idle in decks} == {0, +1, -1}
-    assert {channel for _, channel, _ in decks} == {0, 1, 2, 3}
+    assert len(decks) == 3
+    assert {idle for _, idle in decks} == {0, +1, -1}
+    assert sorted(s.SCAN_CHANNELS) == [0, 1, 2, 3]
+    # sel walks 3, 0, 1, 2, 3: each channel after the one before it
+    assert [channel for _, channel in s.scan_selects()] == [3, 0, 1, 2, 3]
+    assert abs(s.scan_stop() - s.scan_readings(3, 0)[-1][2] - 3e-6) < 1e-12
 
 
 def test_selftest_events_in_order():

@@ -96,11 +96,11 @@ def test_garbled_wrdata_fails(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    path = tmp_path / "spec" / "scan" / "tt" / "scan_1" / "scan.dat"
+    path = tmp_path / "spec" / "scan" / "tt" / "scan" / "scan.dat"
     time = np.linspace(0, 100e-6, 11)
     write_wrdata(path, time, *[np.zeros(11)] * 6)
     with pytest.raises(m.MeasureError, match="ends"):
-        plots.record(str(tmp_path), "scan", "scan_1", "scan.dat",
+        plots.record(str(tmp_path), "scan", "scan", "scan.dat",
                      ["out", "ready", "idd", "iddd", "vdd", "vddd"], 400e-6)
 
 

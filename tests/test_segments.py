@@ -25,9 +25,10 @@ def ideal_decks(planted=()):
     """Readings of every scan deck on an ideal readout, with (channel, idle,
     label, amps) errors planted."""
     decks = {}
-    for _, channel, idle in s.scan_decks():
-        decks[(channel, idle)] = {label: BASELINES[channel] + GAIN * current
-                                  for label, _, _, current in s.scan_readings(channel, idle)}
+    for _, idle in s.scan_decks():
+        for channel in s.SCAN_CHANNELS:
+            decks[(channel, idle)] = {label: BASELINES[channel] + GAIN * current
+                                      for label, _, _, current in s.scan_readings(channel, idle)}
     for channel, idle, label, amps in planted:
         decks[(channel, idle)][label] += GAIN * amps
     return decks
@@ -92,16 +93,17 @@ def scan_columns(channel, idle, ready_stale=False, ready_missing=None, ready_lat
     ready = np.zeros_like(time)
     for label, start, stop, current in s.scan_readings(channel, idle):
         out[(time >= start - 5e-6) & (time <= stop)] = BASELINES[channel] + GAIN * current
-    ready[(time >= s.RESET_RELEASE + 73e-6) & (time < s.SCAN_CHANGE + 5e-9)] = 1.2
-    ready[time >= s.SCAN_CHANGE + 74e-6] = 1.2
+    change = s.scan_change(channel)
+    ready[(time >= change - 80e-6) & (time < change + 5e-9)] = 1.2
+    ready[time >= change + 74e-6] = 1.2
     if ready_late:
-        ready[(time >= s.RESET_RELEASE) & (time < s.SCAN_CHANGE)] = 0.0
+        ready[(time >= change - 80e-6) & (time < change)] = 0.0
     if ready_missing:
         for name, start, stop, _ in s.scan_readings(channel, idle):
             if name == ready_missing:
                 ready[(time >= start) & (time <= stop)] = 0.0
     if ready_stale:
-        ready[(time >= s.SCAN_CHANGE) & (time < s.SCAN_CHANGE + 3e-6)] = 1.2
+        ready[(time >= change) & (time < change + 3e-6)] = 1.2
     return {"scale": time, "out": out, "ready": ready}
 
 

@@ -134,3 +134,66 @@ def test_nodeset_goes_before_the_control_section():
     assert text.count(".include /run/nodeset.inc") == 1
     with pytest.raises(m.MeasureError):
         simulate.with_nodeset(DECK.replace(".control", ""), "/run/nodeset.inc")
+
+
+CELLS = """* cells
+.subckt core vdd vss a b
+X0 a g s vss sg13_hv_nmos ad=0.2p pd=1u as=0.4p ps=3u w=1u l=5u pre_layout=0
+X1 a g s vss sg13_hv_nmos ad=0.4p pd=3u as=0.2p ps=1u w=1u l=5u pre_layout=0
+X2 s g a vss sg13_hv_nmos ad=0.4p pd=3u as=0.2p ps=1u w=1u l=5u pre_layout=0
+X3 a g s vss sg13_hv_nmos ad=0.6p pd=2u as=0.6p ps=2u w=2u l=5u pre_layout=0
+X4 b g s vdd sg13_hv_pmos ad=0.3p pd=1u as=0.3p ps=1u w=1u l=1u m=2
+X5 b g s vdd sg13_hv_pmos ad=0.6p pd=4u as=0.6p ps=4u w=1u l=1u
+X6 a b vss rhigh l=21.3u w=0.5u b=13 ps=0.18u
+X7 a b vss rhigh l=21.3u w=0.5u b=13 ps=0.18u
+C0 a b 1f
+.ends core
+.subckt gain_stage vdd vss o1 o2
+XMF2 o1 g vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1
+XMF3 o1 g vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1
+.ends
+"""
+
+
+def merged_lines(tmp_path, text=CELLS):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    path = simulate.merged_netlist(str(netlist), str(tmp_path))
+    with open(path) as handle:
+        return handle.read().split("\n")
+
+
+def test_parallel_units_of_the_drawn_core_merge(tmp_path):
+    lines = merged_lines(tmp_path)
+    devices = {line.split()[0]: line for line in lines if line.startswith(("x", "X"))}
+    # X0 and X1 merge: m=2, the mean of their junction areas and perimeters
+    assert "X1" not in devices
+    assert devices["X0"].split() == ["X0", "a", "g", "s", "vss", "sg13_hv_nmos", "ad=3e-13",
+                                     "as=3e-13", "pd=2e-06", "ps=2e-06", "w=1u", "l=5u",
+                                     "pre_layout=0", "m=2"]
+    # drain and source swapped, and another width, stay apart
+    assert devices["X2"].endswith("m=1") and devices["X3"].endswith("m=1")
+    # a unit of m=2 and one of m=1 give m=3, junctions weighted by m
+    assert "X5" not in devices
+    assert devices["X4"].split()[6:10] == ["ad=4e-13", "as=4e-13", "pd=2e-06", "ps=2e-06"]
+    assert devices["X4"].endswith("m=3")
+    # only MOS devices and only the drawn core merge
+    assert "X6" in devices and "X7" in devices
+    assert "XMF2" in devices and "XMF3" in devices
+    assert "C0 a b 1f" in lines and lines.count(".ends core") == 1
+
+
+@pytest.mark.parametrize("text", [
+    CELLS.replace("pd=1u as=0.4p", "pd=1u as"),
+    CELLS.replace("ad=0.2p", "ad=0.2q"),
+    CELLS.replace(".ends core\n", ""),
+    CELLS.replace("X5 b g s vdd", "X5 b g s vdd\n+"),
+])
+def test_garbled_netlist_fails(tmp_path, text):
+    with pytest.raises(m.MeasureError):
+        merged_lines(tmp_path, text)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(m.MeasureError):
+        simulate.merged_netlist(str(tmp_path / "none.spice"), str(tmp_path))
