@@ -218,8 +218,10 @@ def startup_deck(name, case):
     text += section("Run")
     text += RUN_NOTE
     text += "* The record runs 2 ms past the later ramp, where maepix/segments.py reads it.\n"
+    text += "* The step is left to the truncation error up to 10 us, so the quiet hold\n"
+    text += "* after start-up costs few points.\n"
     step = fmt(ramp / 500)
-    text += f".control\ntran {step} {fmt(up + 2.1e-3)} 0 {fmt(max(ramp / 500, 2e-6))} uic\n"
+    text += f".control\ntran {step} {fmt(up + 2.1e-3)} 0 {fmt(max(ramp / 500, 10e-6))} uic\n"
     text += "wrdata startup.dat i(vdd) v(vdd) v(vwe) v(we0) v(we1) v(we2) v(we3)\n.endc\n.end\n"
     return text
 

@@ -140,8 +140,8 @@ proc place {cell x y {orient 0}} {
 #   well NET | sub NET          start a section whose well or substrate tap is NET
 #   fold DEVICE FINGERS FIRST [SHARE]
 #                               one device, or SHARE of its width, split into
-#                               fingers (auto: at most 2 um pMOS, 2.5 um nMOS),
-#                               FIRST (d or s) leftmost
+#                               fingers (auto: the fewest of at most 2 um pMOS,
+#                               2.5 um nMOS), FIRST (d or s) leftmost
 #   group DEVICE ... FIRST      parallel devices as the fingers of one
 #   chain DEVICE ...            devices in series on one diffusion strip
 #   gap MICRONS                 extra space
@@ -157,6 +157,20 @@ set level_y0 0.45
 set level_dy 0.6
 
 proc contact_pitch {l} { return [expr {$l + 0.38}] }
+
+# Finger widths
+# The kit generator grows each half of a finger on the 5 nm grid, so a
+# finger off the 10 nm grid would come out wider than in the schematic.
+# Every finger carries a 0.16 um contact with 0.07 um of Activ around it,
+# 0.30 um in all. The generator dog-bones a narrower finger and moves its
+# contacts off the pitch above, so such a finger is refused.
+proc on_grid {w} { return [expr {abs($w * 100.0 - round($w * 100.0)) < 1e-6}] }
+
+proc finger_width {name w} {
+    if {![on_grid $w]} { error "$name: a finger of $w um is off the 10 nm grid" }
+    if {$w < 0.3 - 1e-6} { error "$name: a finger of $w um is narrower than its contact" }
+    return [expr {round($w * 100.0) / 100.0}]
+}
 
 proc chain_nets {names} {
     if {[llength $names] == 1} {
@@ -205,8 +219,9 @@ proc plan_row {spec dummy} {
                     if {$nf eq "auto"} {
                         set widest [expr {[dict get $entry model] eq "sg13_hv_pmos" ? 2.0 : 2.5}]
                         set nf [expr {max(1, int(ceil($total / $widest - 1e-6)))}]
+                        while {![on_grid [expr {$total / $nf}]]} { incr nf }
                     }
-                    set w [snap [expr {$total / $nf}]]
+                    set w [expr {$total / $nf}]
                     set second [expr {$first eq "d" ? "s" : "d"}]
                     set nets {}
                     for {set k 0} {$k <= $nf} {incr k} {
@@ -237,10 +252,16 @@ proc plan_row {spec dummy} {
                     set w [microns [dict get $entry w]]
                     set nets [chain_nets $names]
                 }
+                set w [finger_width $name $w]
                 set l [microns [dict get $entry l]]
                 set gate [node $name g]
                 foreach other $names {
                     if {[node $other g] ne $gate} { error "$other has another gate than $name" }
+                    set size [device $other]
+                    if {[microns [dict get $size w]] != [microns [dict get $entry w]]
+                        || [microns [dict get $size l]] != $l} {
+                        error "$other has another size than $name"
+                    }
                 }
                 if {$dummy} {
                     set gate [dict get $section net]
@@ -847,7 +868,7 @@ proc series {prefix count} {
 }
 
 proc sink_row {k} {
-    list {sub vss} [list fold mkcasc$k 8 s] [list fold mksink$k 3 d] \
+    list {sub vss} [list fold mkcasc$k 8 s] [list fold mksink$k 4 s] \
         [concat chain [series mkdeg${k}_ 8]]
 }
 
@@ -871,9 +892,9 @@ proc draw_pixel {} {
 
     # plans
     set sink_straps {{o1 {c 1 0 1}} {out_sink_casc {c 1 0 2}} {we {c 1 0 3}}
-        {out_sink_src {c 1 1 1}} {vss {c 1 2 8 -1.0}} {vsn {g 1 2 0}}}
+        {out_sink_src {c 1 1 2}} {vss {c 1 2 8 -1.0}} {vsn {g 1 2 0}}}
     for {set j 1} {$j <= 7} {incr j} { lappend sink_straps [list out_sink_deg$j [list c 1 2 $j]] }
-    set sinks [plan_array [centroid sink_row {{sub vss} {fold mscasc 8 s} {fold msink 3 d}
+    set sinks [plan_array [centroid sink_row {{sub vss} {fold mscasc 8 s} {fold msink 4 s}
         {chain msdeg1 msdeg2 msdeg3 msdeg4 msdeg5 msdeg6 msdeg7 msdeg8}}] $sink_straps]
 
     set mirror [plan_array [centroid mirror_row {{well vdd} {chain mmdeg1 mmdeg2 mmdeg3 mmdeg4}
@@ -998,14 +1019,14 @@ proc shared_arrays {} {
     return [list \
         [list 1 left n {
             {{sub vss} {fold mincasc 4 s} {fold minput 16 d} {gap 0.5} {fold mcopy 16 d} {fold mcopyc 4 s}}
-            {{sub vss} {fold mtail 17 d 0.5}}
-            {{sub vss} {fold mtail 17 d 0.5}}}] \
+            {{sub vss} {fold mtail 24 d 0.5}}
+            {{sub vss} {fold mtail 24 d 0.5}}}] \
         [list 1 left p {
             {{well vdd} {fold mbp1 1 d} {fold mbp2 1 s} {fold mfeed_sink 2 d}}
             {{well vdd} {fold mref 3 s 0.5} {fold mfeed_snc 1 d} {fold mshift_src 1 s}}
             {{well vdd} {fold mref 3 s 0.5}}}] \
         [list 1 right n {
-            {{sub vss} {fold mrcasc 8 s} {fold mrsink 3 d} {chain mrdeg1 mrdeg2}}
+            {{sub vss} {fold mrcasc 8 s} {fold mrsink 4 s} {chain mrdeg1 mrdeg2}}
             {{sub vss} {chain mrdeg3 mrdeg4 mrdeg5}}
             {{sub vss} {chain mrdeg6 mrdeg7 mrdeg8}}
             {{sub vss} {fold mbn1 1 d} {fold mdrain_lpc 1 s} {fold mdrain_lpc_c 1 s}

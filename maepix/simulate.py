@@ -17,6 +17,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from time import monotonic
 from concurrent.futures import ThreadPoolExecutor
 
@@ -157,7 +158,7 @@ def run_deck(name, folder, header, netlist, params=None, nodeset=None):
 # ---------------------------------------------------------------------------
 
 # The extraction of the drawn core lists every unit transistor on its own:
-# 1,851 hv MOS devices that fall into 282 sets with the same model, size and
+# 1,918 hv MOS devices that fall into 282 sets with the same model, size and
 # the same drain, gate, source and bulk nets. Each set is simulated as one
 # device with m equal to its count, and with the mean of its units' junction
 # areas and perimeters, which keeps their sums. That is the same circuit
@@ -252,9 +253,10 @@ def merged_netlist(netlist, folder):
             out.append(line)
     if inside:
         raise m.MeasureError(f"{netlist}: the subcircuit {DRAWN} has no .ends")
-    temporary = f"{path}.{os.getpid()}"
-    with open(temporary, "w") as handle:
-        handle.write("\n".join(out))
+    # threads of one bench write it side by side, each to a name of its own
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix="cells_merged.")
+    with os.fdopen(handle, "w") as stream:
+        stream.write("\n".join(out))
     os.replace(temporary, path)
     return path
 
@@ -294,14 +296,17 @@ def run_decks(names, params=None, nodeset=None):
 # each method and relative tolerance in turn until one completes.
 RAMP = "vdd vdd 0 pwl(0 0 10u {vdd})"
 # A bypass capacitor on vwe in the power-up only. It carries no current in
-# the state that the power-up hands on, and with it the power-ups no longer
-# stop with 'timestep too small' at vwe near VDD = 0.8 V (design notes 3.12).
+# the state that the power-up hands on. With it the power-ups of the core
+# with unmerged units stopped far less often with 'timestep too small' at
+# vwe near VDD = 0.8 V (design notes 3.12); some still stop at the first
+# method (3.16), and the later ones carry them.
 BYPASS = "cvwe_bypass vwe 0 100p"
 VWE_NODE = re.compile(r"^[a-z]\S*\s.*\bvwe\b", re.I | re.M)
 POWER_UPS = (("trap", "1e-4"), ("trap", "1e-5"), ("gear", "1e-5"), ("trap", "1e-6"),
              ("gear", "1e-4"))
-# The power-up stays on Sparse. With KLU 14 of 30 mismatch power-ups
-# stopped at vwe and ran again at a tighter tolerance (design notes 3.14).
+# The power-up runs on Sparse, so a deck's own .option klu is taken out.
+# With KLU 14 of 30 mismatch power-ups stopped at vwe and ran again at a
+# tighter tolerance (design notes 3.14).
 POWER_UP = """.option method={method} reltol={reltol}
 .control
 tran 1u {stop} {start} 1u uic
@@ -309,6 +314,7 @@ set filetype=ascii
 write state.raw
 .endc"""
 POWER_UP_TIME = 300e-6
+KLU = re.compile(r"^\.option klu\n", re.I | re.M)
 SUPPLY = re.compile(r"^vdd vdd 0 \{vdd\}$", re.M)
 CONTROL = re.compile(r"^\.control$.*?^\.endc$", re.M | re.S)
 
@@ -345,7 +351,8 @@ def power_up_text(deck, method="trap", reltol="1e-4", time=POWER_UP_TIME):
         raise m.MeasureError("the deck has no node vwe")
     control = POWER_UP.format(method=method, reltol=reltol, start=f"{time:.9g}",
                               stop=f"{time + 10e-6:.9g}")
-    return CONTROL.sub(lambda _: control, SUPPLY.sub(RAMP + "\n" + BYPASS, held_sources(deck)))
+    deck = KLU.sub("", held_sources(deck))
+    return CONTROL.sub(lambda _: control, SUPPLY.sub(RAMP + "\n" + BYPASS, deck))
 
 
 def read_raw(path):

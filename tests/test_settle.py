@@ -2,6 +2,8 @@
 # test_settle.py  power-up state and nodeset of the readout benches
 # ---------------------------------------------------------------------------
 
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from maepix import measure as m
@@ -52,6 +54,9 @@ def test_power_up_replaces_supply_and_analyses():
     assert "ac dec" not in text
     assert "i_in0 0 we0 dc 0 ac 1" in text
     assert text.count("cvwe_bypass vwe 0 100p") == 1
+    # the power-up runs on Sparse whatever the deck's own solver
+    klu = simulate.power_up_text(DECK.replace(".control", ".option klu\n.control"))
+    assert ".option klu" not in klu and klu.count(".option method=trap reltol=1e-4") == 1
     with pytest.raises(m.MeasureError):
         simulate.power_up_text(DECK.replace("vwe", "vref_in"))
 
@@ -197,3 +202,13 @@ def test_garbled_netlist_fails(tmp_path, text):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(m.MeasureError):
         simulate.merged_netlist(str(tmp_path / "none.spice"), str(tmp_path))
+
+
+def test_merged_netlist_written_side_by_side(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    with ThreadPoolExecutor(8) as pool:
+        paths = list(pool.map(lambda _: simulate.merged_netlist(str(netlist), str(tmp_path)),
+                              range(32)))
+    assert set(paths) == {str(tmp_path / "cells_merged.spice")}
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["cells.spice", "cells_merged.spice"]
