@@ -24,8 +24,8 @@ VDD_START = 20e-6
 STARTUP_TIME = 500e-6
 
 # The DC point of the scan and self-test decks converges from the state of
-# a power-up of the same deck (maepix/segments.py) with VDDD up, VDD ramped
-# from 0 V in SUPPLY_RAMP, reset held and the clock at rest, read the
+# a power-up of the same deck (maepix/simulate.py) with VDDD and then VDD
+# ramped from 0 V in SUPPLY_RAMP, reset held and the clock at rest, read the
 # start-up time after VDD is up. Their t = 0 is that moment, so the release
 # keeps the stated order. The inputs step once the point is taken.
 POWER_UP_TIME = SUPPLY_RAMP + STARTUP_TIME

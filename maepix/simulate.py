@@ -295,6 +295,13 @@ def run_decks(names, params=None, nodeset=None):
 # sample. The state is only a starting guess, so the power-up is tried with
 # each method and relative tolerance in turn until one completes.
 RAMP = "vdd vdd 0 pwl(0 0 10u {vdd})"
+# A deck with VDDD too ramps VDDD first and VDD once VDDD is up, the
+# stated order. With VDDD standing at t = 0 the cluster's power-up at
+# fast_hot failed at its initial time point with every method (design
+# notes 3.17).
+DIGITAL = re.compile(r"^vddd vddd 0 \{vddd\}$", re.M)
+ORDERED = (f"vddd vddd 0 pwl(0 0 {s.SUPPLY_RAMP:.9g} {{vddd}})\n"
+           f"vdd vdd 0 pwl(0 0 {s.VDD_START:.9g} 0 {s.VDD_START + s.SUPPLY_RAMP:.9g} {{vdd}})")
 # A bypass capacitor on vwe in the power-up only. It carries no current in
 # the state that the power-up hands on. With it the power-ups of the core
 # with unmerged units stopped far less often with 'timestep too small' at
@@ -344,15 +351,22 @@ def held_sources(deck):
 def power_up_text(deck, method="trap", reltol="1e-4", time=POWER_UP_TIME):
     """The deck with VDD ramped from 0 V, every PWL source held at its start
     and a transient in place of its own analyses, whose state is read time
-    after the start of the ramp."""
+    after the start of the VDD ramp."""
     if len(SUPPLY.findall(deck)) != 1 or len(CONTROL.findall(deck)) != 1:
         raise m.MeasureError("the deck needs exactly one 'vdd vdd 0 {vdd}' line and one .control section")
     if not VWE_NODE.search(deck):
         raise m.MeasureError("the deck has no node vwe")
+    deck = KLU.sub("", held_sources(deck))
+    ramps = RAMP
+    digital = len(DIGITAL.findall(deck))
+    if digital > 1:
+        raise m.MeasureError("the deck has more than one 'vddd vddd 0 {vddd}' line")
+    if digital:
+        deck = DIGITAL.sub("", deck)
+        ramps, time = ORDERED, time + s.VDD_START
     control = POWER_UP.format(method=method, reltol=reltol, start=f"{time:.9g}",
                               stop=f"{time + 10e-6:.9g}")
-    deck = KLU.sub("", held_sources(deck))
-    return CONTROL.sub(lambda _: control, SUPPLY.sub(RAMP + "\n" + BYPASS, deck))
+    return CONTROL.sub(lambda _: control, SUPPLY.sub(ramps + "\n" + BYPASS, deck))
 
 
 def read_raw(path):

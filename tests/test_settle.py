@@ -61,6 +61,19 @@ def test_power_up_replaces_supply_and_analyses():
         simulate.power_up_text(DECK.replace("vwe", "vref_in"))
 
 
+def test_power_up_of_the_cluster_ramps_vddd_first():
+    deck = DECK.replace("vdd vdd 0 {vdd}\n", "vdd vdd 0 {vdd}\nvddd vddd 0 {vddd}\n")
+    text = simulate.power_up_text(deck, time=510e-6)
+    lines = text.split("\n")
+    assert "vddd vddd 0 pwl(0 0 1e-05 {vddd})" in lines
+    assert "vdd vdd 0 pwl(0 0 2e-05 0 3e-05 {vdd})" in lines
+    assert "vddd vddd 0 {vddd}" not in lines and "vdd vdd 0 pwl(0 0 10u {vdd})" not in lines
+    # read the same time after VDD starts as without VDDD
+    assert "tran 1u 0.00054 0.00053 1u uic" in text
+    with pytest.raises(m.MeasureError):
+        simulate.power_up_text(deck.replace("vddd vddd 0 {vddd}\n", "vddd vddd 0 {vddd}\n" * 2))
+
+
 @pytest.mark.parametrize("deck", [DECK.replace("vdd vdd 0 {vdd}", "vdd vdd 0 3.3"),
                                   DECK.replace(".control", "").replace(".endc", ""),
                                   DECK + ".control\nop\n.endc\n"])

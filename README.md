@@ -78,7 +78,10 @@ scan and self-test decks, and the readout benches (chain, dc, dc_range,
 mismatch, stability, crosstalk, model), first power the circuit up from 0 V
 and then converge their DC point by Newton from that state
 (`maepix/simulate.py`), and any run whose point came from ngspice's
-transient fallback fails. The corner crossings (`make crossings`) are
+transient fallback fails. The benches simulate the drawn core as its
+extraction, with each set of parallel unit transistors (same model, size
+and four nets) merged into one device of multiplicity m, which is the same
+circuit at a third of the device evaluations (design notes, section 3.15). The corner crossings (`make crossings`) are
 recorded in the design notes, section 3.4.
 
 ![Core layout](doc/plots/core_layout.png)
