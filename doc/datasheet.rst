@@ -132,52 +132,48 @@ benches, and a system calibrates it the same way.
 5. Electrical characteristics
 =============================
 
-The table below gives the figures of the CI run of commit 300a99f on
-2026-12-23, started 22:20 UTC (`.ci/run` on a clean clone, `signoff run` on
-every configuration), at the three sign-off corners: tt (3.3 V, 27 °C, typical
-passives), slow_cold (ss, 3.0 V, 0 °C, wcs passives, VDDD 1.08 V) and
-fast_hot (ff, 3.6 V, 70 °C, bcs passives, VDDD 1.32 V). Every figure is on
-transistors, with the core (four pixels and the shared segment) simulated
-as its extraction and the other blocks as schematics with estimated wire
-loads, unless it is marked model. That run failed one item: its stability
-bench at slow_cold timed out while it waited for a run slot, a scheme that
-was dropped after it (design notes, section 3.14). The slow_cold overshoot
-below comes from `signoff sim signoff/maepix.toml stability --corner
-slow_cold` on commit f8e67b4 (2026-12-24, 00:47 UTC). The circuit has not
-changed since commit 300a99f; the later commits change how the benches are
-run and scheduled, and no later CI run was completed.
+The table below gives the figures of the CI run of commit 492249c on
+2026-12-24, started 04:19 UTC (`.ci/run` on a clean clone, `signoff run` on
+every configuration, both signed off), at the three sign-off corners: tt
+(3.3 V, 27 °C, typical passives), slow_cold (ss, 3.0 V, 0 °C, wcs passives,
+VDDD 1.08 V) and fast_hot (ff, 3.6 V, 70 °C, bcs passives, VDDD 1.32 V).
+Every figure is on transistors, with the core (four pixels and the shared
+segment) simulated as its extraction and the other blocks as schematics with
+estimated wire loads, unless it is marked model. The benches merge each set
+of parallel unit transistors of the extraction into one device of
+multiplicity m, which is the same circuit (design notes, section 3.15).
 
 ===============================================  ========  ==========  ==========  ==========
 Characteristic                                   Limit     tt          slow_cold   fast_hot
 ===============================================  ========  ==========  ==========  ==========
 Transimpedance, channel 0 (MΩ)                             68.01       90.41       46.16
-−3 dB bandwidth, Cin 10 pF (kHz)                 ≥ 12      19.06       14.41       26.38
+−3 dB bandwidth, Cin 10 pF (kHz)                 ≥ 12      19.05       14.41       26.38
 Input noise, 10 Hz to 10 kHz, Cin 10 pF (pArms)  ≤ 20      9.75        8.49        12.08
 Nonlinearity over ±10 nA (% of 10 nA)            ≤ 1       0.028       0.18        0.0034
 Largest \|WE − VWE\| over ±10 nA (mV)            ≤ 15      0.054       0.0086      0.114
 Largest \|WE − VWE\|, VWE 1.1 and 1.4 V (mV)     ≤ 15      0.070       0.048       0.129
 Mf2 current at −10 nA (nA)                       ≥ 20      195.1       96.6        417.4
-Adjacent crosstalk at 10 kHz (dB)                ≤ −45     −104.5      −92.3       −98.1
-Scan reading error through the mux (% of 10 nA)  ≤ 2       0.028       0.41        0.0041
-Self-test error (%)                              ≤ 5       0.016       0.052       0.026
-Worst small-step overshoot, five loops (%)       ≤ 20      4.57        3.24        6.80
+Adjacent crosstalk at 10 kHz (dB)                ≤ −45     −104.9      −92.1       −98.2
+Scan reading error through the mux (% of 10 nA)  ≤ 2       0.028       0.41        0.0036
+Self-test error (%)                              ≤ 5       0.0066      0.050       0.0075
+Worst small-step overshoot, five loops (%)       ≤ 20      4.53        3.13        6.56
 Start-up supply current (µA)                     ≥ 5       31.2        21.1        53.9
-Start-up settling (µs)                           ≤ 500     223.6       268.3       191.8
+Start-up settling (µs)                           ≤ 500     223.8       271.1       192.7
 WE hold 2 ms after power-up (mV)                 ≤ 15      0.052       0.0072      0.113
-First reading after power-up (% of 10 nA)        ≤ 2       0.0011      0.093       0.0036
-Power per channel, VDD and VDDD buffers (µW)     ≤ 40 tt   26.63       16.89       49.15
+First reading after power-up (% of 10 nA)        ≤ 2       0.0016      0.100       0.0033
+Power per channel, VDD and VDDD buffers (µW)     ≤ 40 tt   26.61       16.91       49.14
 ===============================================  ========  ==========  ==========  ==========
 
 Under mismatch at tt (30 fixed-seed samples, all of which gave figures), the
-transimpedance is 67.49 MΩ with a spread of 0.43 % (sigma/mean, limit 2 %),
-the input offset has a mean of 0.061 nA and a sigma of 0.340 nA (mean ∓
-3 sigma from −0.96 to 1.08 nA, limit ±2 nA), and Mf2's current at −10 nA is
-194.1 nA with a sigma of 43.1 nA, so it keeps 64.9 nA at mean − 3 sigma.
+transimpedance is 67.54 MΩ with a spread of 0.66 % (sigma/mean, limit 2 %),
+the input offset has a mean of 0.024 nA and a sigma of 0.399 nA (mean ∓
+3 sigma from −1.17 to 1.22 nA, limit ±2 nA), and Mf2's current at −10 nA is
+201.6 nA with a sigma of 38.4 nA, so it keeps 86.3 nA at mean − 3 sigma.
 
 The power figure is the average over a scan of the power drawn from VDD and
 by the kit output buffers and level shifters on VDDD, divided by four. The
 specification holds it at typical. At fast_hot (3.6 V, 70 °C, bcs rhigh)
-the bias currents, which scale as T/R, raise it to 49.15 µW per channel. chsel
+the bias currents, which scale as T/R, raise it to 49.14 µW per channel. chsel
 runs in Icarus in these runs, so its own power comes from the OpenROAD
 flow's power report (the flow bench of the same run): 3.07 µW for the whole
 controller at 1 MHz at the flow's fast corner (1.32 V, −40 °C, the higher of
@@ -185,7 +181,7 @@ its two corners) with the flow's default switching activity, about 0.8 µW
 per channel more.
 
 The core layout passes DRC and LVS in the same run (`signoff run
-signoff/core.toml`), with an area of 72,868 µm² (238.8 × 305.2 µm).
+signoff/core.toml`), with an area of 72,580 µm² (239.6 × 303.0 µm).
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise figure is the .noise result of the readout with
@@ -195,12 +191,10 @@ that figure.
 6. Dynamic behaviour at full scale
 ==================================
 
-The step response and distortion below come from the benches of `make
-dynamics` (benches/dynamics.toml), run as `signoff sim
-benches/dynamics.toml step sine --corner C` on 2026-12-23: tt and fast_hot
-between 21:30 and 21:51 UTC, slow_cold at 23:30 UTC on commit 848d920,
-which gave the same figures as its run of 21:26 UTC. They are on
-transistors with the extracted core. The step is a full-scale input step with a 1 µs
+The step response and distortion below come from `make dynamics`
+(`signoff run benches/dynamics.toml`, outside CI) on commit 492249c, run
+on 2026-12-24 between 04:46 and 04:50 UTC, which gave SIGNOFF PASS. They
+are on transistors with the extracted core. The step is a full-scale input step with a 1 µs
 edge through the readout with Cin 10 pF, read at out with 50 pF and 1 MΩ;
 the figures are the worst of the four edges 0 → +10 nA → 0 → −10 nA → 0.
 The sine has an amplitude of 10 nA, and its harmonics come from a Fourier
@@ -210,7 +204,7 @@ fit over whole periods after the start.
 Figure                            tt          slow_cold   fast_hot
 ================================  ==========  ==========  ==========
 Rise, 10 to 90 % (µs)             18.59       24.82       13.30
-Settling to 1 % of the step (µs)  40.24       53.64       29.06
+Settling to 1 % of the step (µs)  40.24       53.65       29.07
 1 kHz, H2 (dBc)                   −55.5       −50.7       −61.8
 1 kHz, H3 (dBc)                   −72.6       −64.1       −83.6
 1 kHz, THD (dBc)                  −55.4       −50.5       −61.7
@@ -241,8 +235,8 @@ gives the model bench of the CI run named in section 5.
 Figure                                Limit     tt          slow_cold   fast_hot
 ====================================  ========  ==========  ==========  ==========
 Model noise against .noise (%)        ≤ 15      0.42        0.69        0.24
-Model noise (pArms)                             9.71        8.44        12.06
-Model transimpedance (MΩ)                       68.03       90.63       46.10
+Model noise (pArms)                             9.71        8.43        12.05
+Model transimpedance (MΩ)                       68.03       90.62       46.10
 Model bandwidth (kHz)                           18.81       13.93       26.66
 Seal of 1.4 GΩ recovered (% error)    ≤ 5       0.40        0.31        0.58
 Membrane of 139.4 MΩ recovered (%)    ≤ 5       0.022       0.016       0.034

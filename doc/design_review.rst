@@ -222,11 +222,10 @@ failing cases found there, in the same form as above.
      - The 5-minute budget of a whole-cluster deck rested on a trial without
        the analog matrix.
      - minor
-     - One channel's sequence a deck, the idle-channel sequences as decks of
-       their own, run side by side.
-     - CI time; one start-up deck at fast_hot still took 565 s (design
-       notes 2.7), and CI took 35.0 minutes after the changes of design
-       notes 3.9 and 3.12 (listed in signoff/pending)
+     - One scan deck for each idle level, walking the four channels in
+       turn, the decks run side by side (design notes 3.15).
+     - CI time; CI took 35.0 minutes after the changes of design notes 3.9
+       and 3.12, and 25.1 minutes in the CI run of commit 492249c
    * - R22
      - ready could rise before VDD was up.
      - serious
@@ -318,17 +317,20 @@ the same form as above. None reopens a met row.
      - serious for a user
      - Every plot and figure of the datasheet comes from one named run of
        the current circuit, made by `make plots` from its output.
-     - datasheet and README from the CI run of commit 300a99f
+     - datasheet and README from the CI run of commit 492249c
    * - F11
      - The transistor benches alone filled CI's time (236 CPU minutes for
        28.8 minutes of spec check, most of it in the 36 scan decks), before
        the model, the logic bench, the flow and two faults were added.
      - serious for the budget
-     - KLU in every readout transient deck that runs no noise analysis,
-       and the two configurations side by side; a cap of ngspice runs at
-       the core count and KLU in the power-ups were tried and dropped. No
-       state, corner, sample or reading was dropped (design notes 3.14).
-     - CI time of the CI runs of commits 300a99f, 848d920 and f8e67b4, row ci_time
+     - The benches merge the drawn core's parallel unit devices into one
+       device of multiplicity m each, and the scan runs one deck for each
+       idle level that walks the four channels; KLU in every readout
+       transient deck that runs no noise analysis, and the two
+       configurations side by side. A cap of ngspice runs at the core count
+       and KLU in the power-ups were tried and dropped. No state, corner,
+       sample or reading was dropped (design notes 3.14 to 3.17).
+     - CI run of commit 492249c: 25.1 minutes on a clean clone
    * - F12
      - A full-scale sine near the band edge gives a second harmonic about
        ten times what the static nonlinearity predicts, because the
@@ -336,13 +338,12 @@ the same form as above. None reopens a met row.
      - minor, beyond the specification
      - The datasheet gives the step response and the distortion at 1 kHz
        and 10 kHz at each corner.
-     - the benches of `make dynamics` (benches/dynamics.toml), runs of
-       2026-12-23 21:30 to 21:51 UTC and, for slow_cold, 23:30 UTC;
-       datasheet section 6
+     - `make dynamics` (benches/dynamics.toml) on commit 492249c,
+       2026-12-24 04:46 to 04:50 UTC; datasheet section 6
    * - F13
      - maepix/segments.py took the power-up from maepix/settle.py, which
        took the deck text and runner from segments.py.
      - minor
-     - maepix/simulate.py holds the deck text, environment, runner, slots
-       and power-up, and both runners and the model import it.
+     - maepix/simulate.py holds the deck text, environment, runner and
+       power-up, and both runners and the model import it.
      - the import graph of maepix/ (commit 1149fab)

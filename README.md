@@ -23,15 +23,11 @@ cells sequences the mux and tells when a reading is valid.
 ## Results
 
 The figures below come from the CI run (`.ci/run` on a clean clone, which
-runs `signoff run` on every configuration) of commit 300a99f on 2026-12-23,
-started 22:20 UTC, at the corners tt, slow_cold and fast_hot. That run failed
-one item, the stability bench at slow_cold, which timed out waiting for a
-run slot (a scheme dropped after it, design notes 3.14); its figure below
-comes from `signoff sim signoff/maepix.toml stability --corner slow_cold` on
-commit f8e67b4. The circuit has not changed since 300a99f, and no later CI
-run was completed. The core (four
-pixels and ota_shared) is simulated as its Magic extraction from
-layout/core.tcl; gain_stage, mux, tia, vref, injector, lu_guard and inv33 are
+runs `signoff run` on every configuration) of commit 492249c on 2026-12-24,
+started 04:19 UTC, at the corners tt, slow_cold and fast_hot. Both
+configurations gave SIGNOFF PASS, and the run took 25.1 minutes on 8 cores.
+The core (four pixels and ota_shared) is simulated as its Magic extraction
+from layout/core.tcl; gain_stage, mux, tia, vref, injector, lu_guard and inv33 are
 schematics with estimated wire loads. The core layout figures come from
 `signoff run signoff/core.toml` in the same run. The datasheet
 (`doc/datasheet.rst`) gives the same run with its curves. Rows not met are
@@ -40,26 +36,26 @@ listed with their reasons in `signoff/pending`.
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
 | function_typical, scan error (% of 10 nA) | ≤ 2 | 0.028 | | | met |
-| function, scan error (% of 10 nA) | ≤ 2 | 0.028 | 0.41 | 0.0041 | met |
-| power (µW per channel, VDD and VDDD buffers) | ≤ 40 | 26.63 | | | met |
-| selftest (% error) | ≤ 5 | 0.016 | 0.052 | 0.026 | met |
+| function, scan error (% of 10 nA) | ≤ 2 | 0.028 | 0.41 | 0.0036 | met |
+| power (µW per channel, VDD and VDDD buffers) | ≤ 40 | 26.61 | | | met |
+| selftest (% error) | ≤ 5 | 0.0066 | 0.050 | 0.0075 | met |
 | startup_current (µA) | ≥ 5 | 31.2 | 21.1 | 53.9 | met |
-| startup_time (µs) | ≤ 500 | 223.6 | 268.3 | 191.8 | met |
+| startup_time (µs) | ≤ 500 | 223.8 | 271.1 | 192.7 | met |
 | startup_hold (mV) | ≤ 15 | 0.052 | 0.0072 | 0.113 | met |
-| startup_first_reading, own row (%) | ≤ 2 | 0.0011 | 0.093 | 0.0036 | met |
+| startup_first_reading, own row (%) | ≤ 2 | 0.0016 | 0.100 | 0.0033 | met |
 | noise (pArms, 10 Hz to 10 kHz) | ≤ 20 | 9.75 | 8.49 | 12.08 | met |
 | noise_typical, stretch (pArms) | ≤ 10 | 9.75 | | | met |
-| bandwidth (kHz) | ≥ 12 | 19.06 | 14.41 | 26.38 | met |
+| bandwidth (kHz) | ≥ 12 | 19.05 | 14.41 | 26.38 | met |
 | transimpedance, own row (MΩ) | 45 to 92 | 68.01 | 90.41 | 46.16 | met |
 | nonlinearity (% of 10 nA) | ≤ 1 | 0.028 | 0.18 | 0.0034 | met |
 | we_deviation (mV) | ≤ 15 | 0.054 | 0.0086 | 0.114 | met |
 | we_deviation_vwe_range, own row (mV) | ≤ 15 | 0.070 | 0.048 | 0.129 | met |
 | class_a_margin, own row (nA) | ≥ 20 | 195.1 | 96.6 | 417.4 | met |
-| gain_sigma (σ/mean, 30 samples at tt) | ≤ 0.02 | 0.0043 | | | met |
-| offset (nA, mean ∓ 3σ, 30 samples at tt) | ±2 | −0.96 to 1.08 | | | met |
-| class_a_margin_mismatch, own row (nA, mean − 3σ) | ≥ 20 | 64.9 | | | met |
-| crosstalk, stretch (dB at 10 kHz) | ≤ −45 | −104.5 | −92.3 | −98.1 | met |
-| stability, five loops (% overshoot, worst) | ≤ 20 | 4.57 | 3.24 | 6.80 | met |
+| gain_sigma (σ/mean, 30 samples at tt) | ≤ 0.02 | 0.0066 | | | met |
+| offset (nA, mean ∓ 3σ, 30 samples at tt) | ±2 | −1.17 to 1.22 | | | met |
+| class_a_margin_mismatch, own row (nA, mean − 3σ) | ≥ 20 | 86.3 | | | met |
+| crosstalk, stretch (dB at 10 kHz) | ≤ −45 | −104.9 | −92.1 | −98.2 | met |
+| stability, five loops (% overshoot, worst) | ≤ 20 | 4.53 | 3.13 | 6.56 | met |
 | model_noise, model against .noise (%) | ≤ 15 | 0.42 | 0.69 | 0.24 | met (model) |
 | model_gigaseal, 1.4 GΩ recovered (% error) | ≤ 5 | 0.40 | 0.31 | 0.58 | met (model) |
 | model_membrane, 139.4 MΩ recovered (% error) | ≤ 5 | 0.022 | 0.016 | 0.034 | met (model) |
@@ -67,7 +63,7 @@ listed with their reasons in `signoff/pending`.
 | logic_reset, unknown outputs after reset | 0 | 0 | | | met (RTL and gate netlist) |
 | flow_violations (count) | 0 | 0 | | | met (stock OpenROAD flow) |
 | flow_slack_slow, flow_slack_fast (ns, 5 % derate) | ≥ 0 | 0.314 slow, 0.101 fast | | | met |
-| core: DRC, LVS, area (µm²), WE hold (mV) | 0, match, ≤ 80,000, ≤ 15 | clean, match, 72,868, 0.114 worst | | | met on the extracted core |
+| core: DRC, LVS, area (µm²), WE hold (mV) | 0, match, ≤ 80,000, ≤ 15 | clean, match, 72,580, 0.114 worst | | | met on the extracted core |
 | faults: startup_cut, tia_cf_long, ready_ungated, layout fault | caught | caught | | | met |
 
 Every bench runs from a true operating point. The scan, self-test and
