@@ -13,6 +13,7 @@ settled, takes the node voltages at its end as .nodeset values, and then
 runs its own analyses, whose DC point then converges by Newton from that
 state. Any simulation error or transient fallback fails the run."""
 
+import functools
 import os
 import re
 import subprocess
@@ -224,10 +225,12 @@ def merged_devices(lines):
     return merged
 
 
+@functools.lru_cache(maxsize=None)
 def merged_netlist(netlist, folder):
     """A copy of the tool's cell netlist in folder whose drawn core has its
-    parallel units merged. Written under another name and renamed into
-    place, so a deck that starts meanwhile reads a whole file."""
+    parallel units merged, written once a process. Written under another
+    name and renamed into place, so a deck that starts meanwhile reads a
+    whole file."""
     path = os.path.join(folder, "cells_merged.spice")
     try:
         with open(netlist) as handle:

@@ -220,8 +220,9 @@ def test_missing_netlist_fails(tmp_path):
 def test_merged_netlist_written_side_by_side(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CELLS)
+    # the writer itself, past the once-a-process cache
+    write = simulate.merged_netlist.__wrapped__
     with ThreadPoolExecutor(8) as pool:
-        paths = list(pool.map(lambda _: simulate.merged_netlist(str(netlist), str(tmp_path)),
-                              range(32)))
+        paths = list(pool.map(lambda _: write(str(netlist), str(tmp_path)), range(32)))
     assert set(paths) == {str(tmp_path / "cells_merged.spice")}
     assert sorted(path.name for path in tmp_path.iterdir()) == ["cells.spice", "cells_merged.spice"]
