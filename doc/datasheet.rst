@@ -45,15 +45,15 @@ sequences the mux and raises ready when a reading is valid.
 
 The cluster top (spice/cluster.spice) has the pins below.
 
-==========  ===============  =========  ====================================================
+==========  ===============  =========  ===========================================================
 Pin         Domain           Direction  Function
-==========  ===============  =========  ====================================================
+==========  ===============  =========  ===========================================================
 vdd         3.0 to 3.6 V     supply     analog supply
 vddd        1.08 to 1.32 V   supply     controller supply
 vss         0 V              supply     ground
 vwe         1.1 to 1.4 V     input      electrode potential
 we[3:0]     vdd              inout      working electrodes, 10 pF each
-ramp        vdd              input      self-test ramp, 1.05 V/ms for 105 pA
+ramp        vdd              input      self-test ramp, 1.05 V/ms for 105 pA at typical capacitance
 clk         vddd             input      controller clock, up to 1 MHz
 rst_n       vddd             input      asynchronous assert, synchronous release
 en          vddd             input      connects the selected channel
@@ -61,7 +61,7 @@ st          vddd             input      self-test pulse on the selected channel
 sel[1:0]    vddd             input      channel select
 out         vdd              output     VMID − RT·Iin, drives 50 pF in parallel with 1 MΩ
 ready       vddd             output     reading valid
-==========  ===============  =========  ====================================================
+==========  ===============  =========  ===========================================================
 
 3. Operating conditions
 =======================
@@ -124,10 +124,15 @@ is taken on the channel's own baseline.
 
 With st high, the injector of the connected channel (a cap_cmim of about
 100 fF from a switched plate to WE) drives C·dV/dt into its electrode from
-the ramp pin. A ramp of 1.05 V/ms for 1 ms gives a 105 pA pulse, which
-reads as RT·105 pA at out. The injector capacitance moves by about 10 % over
-corners, so the ramp is set from a spare injector at each corner in the
-benches, and a system calibrates it the same way.
+the ramp pin. At typical capacitance a ramp of 1.05 V/ms for 1 ms gives a
+105 pA pulse, which reads as RT·105 pA at out. The injected current follows
+the MIM capacitance, which the cluster has no pin to measure. The self-test
+bench's calibration deck reads the injector as 99.96, 109.81 and 90.10 fF
+at tt, slow_cold and fast_hot (`signoff sim` on commit da9e39a,
+2026-12-24), so a fixed 1.05 V/ms ramp injects 115.3 pA (+9.8 %) at
+slow_cold and 94.6 pA (−9.9 %) at fast_hot, outside the 5 % of the
+self-test row. The self-test figures of section 5 and of the README use a
+ramp set for 105 pA at each corner.
 
 5. Electrical characteristics
 =============================

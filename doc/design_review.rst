@@ -347,3 +347,9 @@ the same form as above. None reopens a met row.
      - maepix/simulate.py holds the deck text, environment, runner and
        power-up, and both runners and the model import it.
      - the import graph of maepix/ (commit 1149fab)
+   * - F14
+     - Pin tables promised 105 pA from a fixed 1.05 V/ms ramp, and a
+       system calibration that the cluster cannot give.
+     - minor
+     - Ramp stated at typical capacitance; corner error given.
+     - datasheet 4.4 (`signoff sim` on commit da9e39a)

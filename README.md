@@ -38,7 +38,7 @@ listed with their reasons in `signoff/pending`.
 | function_typical, scan error (% of 10 nA) | ≤ 2 | 0.028 | | | met |
 | function, scan error (% of 10 nA) | ≤ 2 | 0.028 | 0.41 | 0.0036 | met |
 | power (µW per channel, VDD and VDDD buffers) | ≤ 40 | 26.61 | | | met |
-| selftest (% error) | ≤ 5 | 0.0066 | 0.050 | 0.0075 | met |
+| selftest (% error, ramp set for 105 pA at each corner) | ≤ 5 | 0.0066 | 0.050 | 0.0075 | met |
 | startup_current (µA) | ≥ 5 | 31.2 | 21.1 | 53.9 | met |
 | startup_time (µs) | ≤ 500 | 223.8 | 271.1 | 192.7 | met |
 | startup_hold (mV) | ≤ 15 | 0.052 | 0.0072 | 0.113 | met |
@@ -93,7 +93,7 @@ The cluster top (`spice/cluster.spice`) has the pins below.
 | vss | 0 V | supply | ground |
 | vwe | 1.1 to 1.4 V | input | electrode potential |
 | we[3:0] | vdd | inout | working electrodes, 10 pF each |
-| ramp | vdd | input | self-test ramp, 1.05 V/ms for 105 pA |
+| ramp | vdd | input | self-test ramp, 1.05 V/ms for 105 pA at typical capacitance |
 | clk | vddd | input | up to 1 MHz |
 | rst_n | vddd | input | asynchronous assert, synchronous release |
 | en | vddd | input | connects the selected channel |
