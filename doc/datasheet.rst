@@ -128,8 +128,8 @@ the ramp pin. At typical capacitance a ramp of 1.05 V/ms for 1 ms gives a
 105 pA pulse, which reads as RT·105 pA at out. The injected current follows
 the MIM capacitance, which the cluster has no pin to measure. The self-test
 bench's calibration deck reads the injector as 99.96, 109.81 and 90.10 fF
-at tt, slow_cold and fast_hot (`signoff sim` on commit da9e39a,
-2026-12-24), so a fixed 1.05 V/ms ramp injects 115.3 pA (+9.8 %) at
+at tt, slow_cold and fast_hot (CI run of commit db93140, 2026-12-24,
+started 17:54 UTC), so a fixed 1.05 V/ms ramp injects 115.3 pA (+9.8 %) at
 slow_cold and 94.6 pA (−9.9 %) at fast_hot, outside the 5 % of the
 self-test row. The self-test figures of section 5 and of the README use a
 ramp set for 105 pA at each corner.

@@ -352,4 +352,4 @@ the same form as above. None reopens a met row.
        system calibration that the cluster cannot give.
      - minor
      - Ramp stated at typical capacitance; corner error given.
-     - datasheet 4.4 (`signoff sim` on commit da9e39a)
+     - datasheet 4.4 (CI run of commit db93140)
